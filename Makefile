@@ -2,10 +2,13 @@
 
 CONFIG := signoff/squall.toml
 CONTROLLER := build/rtl/sq_ctrl.vvp
+LAYOUT := build/layout/sq_cdac.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all sim test signoff crossings clean
+.PHONY: all sim test signoff crossings clean layout png
 
-all: $(CONTROLLER) spice/sq_cdac.spice
+all: $(CONTROLLER) spice/sq_cdac.spice layout
 
 # Compile the controller for ngspice's d_cosim (Icarus)
 $(CONTROLLER): rtl/sq_ctrl.sv
@@ -15,6 +18,16 @@ $(CONTROLLER): rtl/sq_ctrl.sv
 # Type the array netlist from its generator
 spice/sq_cdac.spice: tools/gen_cdac.tcl
 	tclsh tools/gen_cdac.tcl $@
+
+# Draw the DAC array with Magic; a script error leaves no GDS, which fails the target
+layout:
+	rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_cdac.tcl </dev/null
+	test -s $(LAYOUT)
+
+# Picture of the drawn array for the documents
+png: layout
+	$(PYTHON_EXE) layout/sq_cdac_png.py $(LAYOUT) doc/sq_cdac.png
 
 # Run the whole converter at the typical corner
 sim: all
