@@ -6,7 +6,7 @@ LAYOUT := build/layout/sq_cdac.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test signoff crossings clean layout png
+.PHONY: all sim test signoff crossings offset-corners clean layout png
 
 all: $(CONTROLLER) spice/sq_cdac.spice layout
 
@@ -41,6 +41,11 @@ test: all
 crossings: all
 	signoff sim benches/crossings.toml msb_threshold --corner ss_hot --out build/signoff/crossings-msb
 	signoff sim benches/crossings.toml dacdrv --corner ss_cold --at vdd=1.9 --out build/signoff/crossings-vref
+
+# Offset over 30 draws at the two extreme corners, too long for CI; record the results
+offset-corners: all
+	signoff sim $(CONFIG) offset --corner ss_cold --samples 30 -j 4 --out build/signoff/offset-ss_cold
+	signoff sim $(CONFIG) offset --corner ff_hot --samples 30 -j 4 --out build/signoff/offset-ff_hot
 
 # Run the whole sign-off
 signoff: all

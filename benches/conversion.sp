@@ -28,11 +28,13 @@ vinn vsn 0 pwl(0 {vcm-vd0/2} 1330n {vcm-vd0/2} 1332n {vcm-vd1/2} 2330n {vcm-vd1/
 .meas tran ivref avg i(vvref) from=1549.5n to=10549.5n
 .meas tran power_uw param='-(vdd*iavdd + vref*ivref)*1e6'
 .meas tran vref_uw param='-vref*ivref*1e6'
-* This corner's unit capacitor, measured apart: the charge a 1 V step puts on one 3 x 3 um unit
-vcu cu 0 pwl(0 0 20n 0 22n 1)
+* This corner's unit capacitor, measured apart: the current that a ramp of 1 V in 20 ns drives
+* into one 3 x 3 um unit. The current in the middle of a ramp does not depend on the time step,
+* unlike the charge of a fast step, which moved by 1 % with it.
+vcu cu 0 pwl(0 0 20n 0 40n 1)
 xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-.meas tran qcu integ i(vcu) from=15n to=40n
-.meas tran cu_f param='-qcu'
+.meas tran icu avg i(vcu) from=25n to=35n
+.meas tran cu_f param='-icu * 20n'
 * Against the MCS calculation, 170.2 C_u Vref^2 a conversion at 1e6 conversions a second;
 * 1e12 = 1e6 conversions/s times 1e6 uW/W, so that both sides are in uW
 .meas tran vref_charge_err_pct param='abs(vref_uw / (170.2 * cu_f * vref * vref * 1e12) - 1) * 100'
@@ -41,6 +43,10 @@ xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * One run only: a .tran card beside a control-section run would simulate twice in batch mode
 .control
+
+* Keep ngspice's truncation tolerance at 1, as it sets it for circuits with XSPICE devices.
+* Looser settings move the power: set xtrtol=2 raised power_uw by 3.5 % at ff_hot, and
+* xtrtol=7 put the codes tens of LSB off.
 tran 2n 11.5u
 linearize v(trk) v(vsp) v(vsn) v(dvalid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 set wr_singlescale

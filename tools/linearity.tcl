@@ -197,3 +197,32 @@ proc linearity::read_conversions {record supply count} {
     }
     return $pairs
 }
+
+# Code that the fitted line gives an input (LSB): the line's value rounded to the nearest code
+proc linearity::line_code {offset gain input} {
+    set code [expr {int(floor($offset + $gain * $input + 0.5))}]
+    if {$code < 0 || $code > 1023} {
+        error "the line gives $code at input $input LSB, outside the 10-bit range"
+    }
+    return $code
+}
+
+# Nearest of the given code thresholds (values of the line, such as 767.5) to an input, and the
+# input's signed distance from it in input LSB
+proc linearity::nearest_threshold {offset gain input thresholds} {
+    if {[llength $thresholds] == 0} {
+        error "no thresholds given"
+    }
+    if {$gain == 0} {
+        error "a line of zero gain has no thresholds"
+    }
+    set value [expr {$offset + $gain * $input}]
+    set best {}
+    foreach threshold $thresholds {
+        set distance [expr {($value - $threshold) / $gain}]
+        if {$best eq "" || abs($distance) < abs([lindex $best 1])} {
+            set best [list $threshold $distance]
+        }
+    }
+    return $best
+}
