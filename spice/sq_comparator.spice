@@ -66,4 +66,22 @@ xmornp2 outn outp norn avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xmornn1 outn setp avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmornn2 outn outp avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Cancel the pair's common-mode kick
+* As the tail rises, the pair's channels take charge from the floating top plates, whose
+* impedance differs between the two sides for most DAC codes (vref PMOS against ground NMOS
+* switches). The differential part of that kick moved the threshold with the DAC state by up to
+* 1.6 LSB, so each input also carries a device that is inverted in reset and emptied as cancel
+* falls with ck. cancel rises about 14 ns after en, once the samplers have opened.
+xmenln enl en avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the 14 to 17 ns delay
+xmenlp enl en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast release when en falls
+xmenlc avss enl avss avss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF delay load
+xmcanp1 cancelm ckb avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rise within the reset half
+xmcanp2 cancel enl cancelm avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rise within the reset half
+xmcann1 cancel ckb avss avss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the fall against the tail's rise
+xmcann2 cancel enl avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds cancel low in track
+xmkickp1 cancel inp cancel avdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 15 um2 a side, about half the pair
+xmkickp2 cancel inp cancel avdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 15 um2 a side, about half the pair
+xmkickn1 cancel inn cancel avdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as on inp
+xmkickn2 cancel inn cancel avdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as on inp
+
 .ends sq_comparator

@@ -53,12 +53,19 @@ Sizing
    Cross-coupled PMOS     24 um / 0.15 um      Mismatch share of 0.9 mV at the input
    Cross-coupled NMOS     2 um / 0.15 um       Referred through both gain phases
    Tail switch            8 um / 0.15 um       Tail settles within 0.2 ns
+   Kick cancellation      2 x 7.5 um / 1 um    Half the pair's area, inverted in reset and
+                          a side, lvt          emptied as ck falls, against the pair's
+                                               common-mode kick onto the top plates
    =====================  ===================  ==============================================
 
 The wells of the input pair and of the cross-coupled PMOS are tied to avdd rather than to their
 sources. Body effect lowers the pair's overdrive and holds the cross-coupled PMOS off while the
 drains integrate, which raises the gain ahead of the latch. The history of these choices is in
 the other comparator notes.
+
+The cancellation devices have source and drain on ``cancel``, which is high in every reset
+phase of a conversion and falls with ``ck``. It stays low while ``en`` is low and rises 14 to
+17 ns after ``en``, once the samplers have opened, so the devices are off in track.
 
 Verification
 ------------
@@ -93,17 +100,19 @@ A corner takes about 15 s, including the runs at ``cmin`` of 0.55 and 0.65 V.
    ===================  ===========  =============  =============  ===========  ============
    Corner               decision_ns  hold_failures  cin_ff         clk_edge_ns  duty_err_pct
    ===================  ===========  =============  =============  ===========  ============
-   tt                   1.14         0              44 / 215       0.135        0.03
-   ss_cold              1.97         0              46 / 207       0.175        0.14
-   ss_hot               1.55         0              47 / 210       0.161        0.07
-   ff_hot               0.87         0              44 / 217       0.118        0.03
-   ff_hot, 1.7 V        1.09         0              46 / 214       0.133        0.07
-   ss_cold, 1.9 V       1.22         0              44 / 215       0.141        0.14
+   tt                   1.21         0              160 / 237      0.135        0.03
+   ss_cold              2.06         0              157 / 231      0.175        0.14
+   ss_hot               1.63         0              160 / 233      0.161        0.07
+   ff_hot               0.92         0              160 / 238      0.118        0.03
+   ff_hot, 1.7 V        1.15         0              161 / 236      0.133        0.07
+   ss_cold, 1.9 V       1.29         0              159 / 238      0.141        0.14
    ===================  ===========  =============  =============  ===========  ============
 
 The decision time is the worst over ``cmin`` of 0.55, 0.6 and 0.65 V, and is longest at
 0.65 V. The last two rows were run with ``--at vdd=1.7 --at dvdd=1.7`` and
-``--at vdd=1.9 --at dvdd=1.9``.
+``--at vdd=1.9 --at dvdd=1.9``. These figures include the kick cancellation devices (schematic,
+``signoff sim``, 2026-12-25). The highest evaluation capacitance is 239 fF, at ss_cold and 1.9 V
+with ``cmin`` of 0.55 V.
 
 Offset and power
 ----------------
