@@ -1,12 +1,16 @@
 Design review table
 ===================
 
-Each finding of the plan's design review, each case of the second review of the plan, and each
-finding of this project's own runs, with its failing case, severity, the fix (or why there is
-none), and the test or run that covers it. Results name their run and source. Every figure here
-is from the schematic (kit transistors and capacitors, estimated wire loads, no layout) unless a
-line says otherwise; none is from the model, which is not built yet, or from an extracted layout.
-"signoff sim" below means ``signoff sim signoff/squall.toml BENCH --corner C``, run on 2026-12-24.
+Each finding of the plan's design review, each case of the second review of the plan, each
+repair from the review of the first cut, and each finding of this project's own runs, with its
+failing case, severity, the fix (or why there is none), and the test or run that covers it.
+Results name their run and source. From the drawing of the array on, every bench simulates the
+DAC array from its extracted layout (Magic, capacitance only) and every other block as its
+schematic; lines marked "schematic array" come from the earlier runs with the typed array and
+estimated wire loads. No figure here comes from the model, which is not built yet.
+"signoff sim" below means ``signoff sim signoff/squall.toml BENCH --corner C``. "The whole run"
+means ``signoff run signoff/squall.toml -j 5`` on 2026-12-25, on the tree that was then
+committed; the CI run of that commit repeats it.
 
 Findings of the plan's review
 -----------------------------
@@ -38,8 +42,10 @@ Findings of the plan's review
      - Without the top-plate parasitic the model cannot agree within 1 LSB.
      - serious
      - The conversion bench prints the fitted gain (1 + α), for the model to use.
-     - Measured α (fit_gain − 1, conversion bench): 0.66 % tt, 0.51 % ss_cold, 0.88 % ss_hot,
-       1.33 % ff_hot. The agreement row runs when the model exists; listed in signoff/pending
+     - Measured α (fit_gain − 1, conversion bench): schematic array 0.66 % tt, 0.51 % ss_cold,
+       0.88 % ss_hot, 1.33 % ff_hot; extracted array with the kick-cancelling comparator (the
+       whole run) 1.67 % tt, 1.40 % ss_cold, 1.40 % ss_hot, 1.63 % ff_hot. The agreement row
+       runs when the model exists; listed in signoff/pending
        (squall:spec:agreement, model).
    * - L1
      - Slow and hot is the worst case for the NMOS switches; the vref PMOS is worst at ss, −40 C,
@@ -47,9 +53,10 @@ Findings of the plan's review
      - serious
      - ss_hot in the lock; driver switches sized at their own worst crossing; the vref switch's
        n-well tied to vref (spice/sq_dacdrv.spice).
-     - ``dacdrv`` bench, row dacdrv_residue (≤ 0.25 LSB, ck 43 % high): 0.0004 LSB tt,
-       0.0081 ss_cold, 0.0035 ss_hot, 0.00002 ff_hot (signoff sim), and 0.0043 LSB at ss,
-       −40 C, 1.9 V (``make crossings``). The whole-circuit run at the second decision's
+     - ``dacdrv`` bench, row dacdrv_residue (≤ 0.25 LSB, ck 43 % high). Schematic array:
+       0.0004 LSB tt, 0.0081 ss_cold, 0.0035 ss_hot, 0.00002 ff_hot, and 0.0043 LSB at ss,
+       −40 C, 1.9 V. Extracted array (the whole run): 0.0033 tt, 0.146 ss_cold, 0.081 ss_hot,
+       0.0002 ff_hot, and 0.031 at ss, −40 C, 1.9 V (crossings, below). See P12. The whole-circuit run at the second decision's
        thresholds at ss_hot: see case 1 of the second review below. Met.
    * - L2
      - The sampler's gate-to-drain voltage exceeds 1.95 V at each start of tracking.
@@ -82,14 +89,18 @@ Findings of the plan's review
      - The lvt pair does not fit the old 2 % top-plate budget.
      - serious
      - Comparator input capacitance ≤ 250 fF, α ≤ 3 % on 10.4 pF, offset σ ≤ 3 mV.
-     - ``comparator`` bench, row comparator_cin: 44–215 fF tt, 46–210 fF ss_cold, 47–210 fF
-       ss_hot, 44–217 fF ff_hot. α 0.51–1.33 % (conversion bench). ``offset`` bench, 30 draws
-       at tt: mean ± 3σ from −3.25 to +2.90 LSB, σ 2.41 mV (1.03 LSB). Met.
+     - ``comparator`` bench, row comparator_cin, in reset and evaluation. First cut: 44–217 fF.
+       With the kick cancellation (P6, the whole run): 160–237 fF tt, 157–231 ss_cold, 160–232
+       ss_hot, 160–238 ff_hot, and 240 fF at ff, −40 C, 1.9 V (crossings). α 1.40–1.67 % on
+       the extracted array (R3). ``offset`` bench, 30 draws at tt: first cut −3.25 to +2.90 LSB;
+       the whole run −3.76 to +3.20 LSB. Met.
    * - B4
      - The DAC's settling window is shorter than planned, and slow-hot is its worst case.
      - serious
      - Clock buffer duty error ≤ 2 %, path ≤ 3 ns, MSB τ ≤ 3.6 ns.
-     - ``dacdrv`` bench (ck 43 % high): τ 1.8–2.8 ns, path 2.1–2.4 ns over the four corners.
+     - ``dacdrv`` bench (ck 43 % high): τ 1.8–2.8 ns on the schematic array, path 2.1–2.4 ns
+       over the four corners. On the extracted array τ is 2.5 ns tt, 3.84 ns ss_cold (over the
+       3.6 ns budget, row still met; P12), 3.64 ns ss_hot, 2.04 ns ff_hot (signoff sim).
        ``comparator`` bench prints the clock buffer's duty error: 0.027 % tt, 0.14 % ss_cold,
        0.075 % ss_hot, 0.025 % ff_hot. The MSB threshold run (case 1 below) ran the whole circuit with the
        clock 45 % high. Met.
@@ -145,23 +156,83 @@ Cases of the second review of the plan
        8 LSB past it. The eleven conversion inputs miss it too.
      - serious
      - New bench benches/msb_threshold.sp: five conversions 0.5 LSB either side of the
-       thresholds, from the ss_hot fit (gain 1.0088, offset −0.545 LSB), clock 45 % high; the
-       report (tools/threshold_post.tcl) compares each code with the one its input must give;
-       row msb_threshold_misses (at most 0, ss_hot) in benches/crossings.toml.
-     - ``make crossings`` (outside CI, 2 min 34 s), ss_hot, schematic: inputs −254.22, +253.31,
-       −253.22, +254.31, −254.22 LSB gave codes 255, 767, 256, 768, 255, all as expected
-       (msb_code_misses 0; row msb_threshold_misses met, rerun after the row was added,
-       2 min 33 s). The same run with both MSB drivers cut to a sixteenth: see
-       doc/notes/msb-threshold-check.rst.
+       thresholds, clock 45 % high; the report (tools/threshold_post.tcl) compares each code
+       with the one its input must give; row msb_threshold_misses (at most 0, ss_hot) in
+       benches/crossings.toml. The inputs are placed from a fit made in the same run (P7).
+     - ``make crossings``, ss_hot. First version, schematic array, inputs from a typed-in fit:
+       codes 255, 767, 256, 768, 255, all as expected. In-run fit, first-cut comparator,
+       schematic array: 2 misses of 1 LSB (P7). In-run fit, kick-cancelling comparator,
+       schematic array: 0 misses. Extracted array: 0 misses (see "Crossings" below). The same run with
+       both MSB drivers cut to a sixteenth: see doc/notes/msb-threshold-check.rst.
    * - 2
      - The plan allowed 2 fF of unbalanced coupling a unit; 0.1 LSB is 2 fF for the whole of
        group 256 (about 0.008 fF a unit), so routing to the plan's figure could cost 25 LSB.
      - serious
      - Rule stated as 2 fF in total for group 256 against the rest, about 0.008 fF a unit, in
-       tools/gen_cdac.tcl and the header of the generated spice/sq_cdac.spice.
-     - The array is not drawn; signoff/pending: drawn_array. Its extraction will be checked
-       against this rule.
+       tools/gen_cdac.tcl and the header of the generated spice/sq_cdac.spice. The drawn array
+       (layout/sq_cdac.tcl) wrote down its coupling budget before drawing
+       (doc/notes/cdac-layout.rst); its first drawing extracted to −7.4 fF and four routing
+       changes brought it to −0.78 fF.
+     - ``signoff run signoff/sq_cdac.toml`` (extracted layout), row cdac_ratio (at most
+       0.1 LSB): −0.036 LSB tt, −0.031 ss_cold, −0.042 ff_hot. DRC clean in Magic and
+       KLayout, LVS matched, SIGNOFF PASS. Met.
 
+Repairs from the review of the first cut
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - F1
+     - The comparator remembered earlier decisions: at ff_hot a zero input gave 513 after
+       +110 % and 510 after −110 % (tt 511 both), and the last decision went high on
+       −0.98 LSB after eight lows. The pair's common-mode kick at the start of evaluation
+       turns differential on the floating top plates, because the two plates' bottom-plate
+       switches (vref PMOS against ground NMOS) differ in resistance for every DAC state but
+       all-vcm.
+     - serious
+     - Kick cancellation in spice/sq_comparator.spice: 2 × 7.5/1 µm lvt a side on a node that
+       falls with ck in conversion (doc/notes/comparator-memory.rst). Two further designs
+       were run and not kept (same note, "Attempts"). New benches comparator_memory (row
+       comparator_memory, at most 0.25 LSB) and extremes (rows extremes_code_spread, at most
+       1, and extremes_overrange, at most 0).
+     - The whole run, extracted array: comparator_memory 0.395 LSB tt, 0.048 ss_cold, 0.122
+       ss_hot, 0.227 ff_hot; missed at tt after three recorded attempts, so the row stands in
+       signoff/pending with that figure. extremes: codes 1023, 511 or 512, 0, 511 or 512,
+       1023, spread 1 and 0 misses at all four corners; met.
+   * - F2
+     - ff_hot code error 1.364 LSB (P4 below), residuals −0.88 and +0.97 LSB at ±97 LSB.
+     - moderate
+     - Caused by F1: a scratch run with the top plates read before each decision showed one
+       wrong decision a conversion at residues of 0.6 to 1.4 LSB, each against the DAC state.
+       Fixed with F1.
+     - The whole run, extracted array: code error 0.745 LSB tt, 0.482 ss_cold, 0.482 ss_hot,
+       0.455 ff_hot. Every residual but two is within the ±0.5 LSB of rounding; the two at
+       ±194.6 LSB at tt (−0.65, +0.75) are of opposite sign, as the tt threshold shift of F1
+       gives. The model's agreement row will carry the rest once it exists.
+   * - F3
+     - benches/msb_threshold.sp placed its inputs from a gain and offset typed in from an
+       earlier run, so after a change it would test inputs away from the thresholds and pass.
+     - serious (for the check)
+     - P7 below.
+     - See case 1 and P7.
+   * - F4
+     - The conversion bench took 474 to 503 s a corner against its 8-minute budget.
+     - moderate
+     - No simulator setting shortened it without moving the codes or the power by more than
+       1 % (doc/notes/conversion-bench-time.rst). The bench keeps ngspice's tolerances, all
+       eleven inputs and the controller.
+     - The whole run, extracted array, five jobs: 358 to 399 s a corner. Under budget in that
+       run; with eight jobs the first-cut run came to 503 s, so the margin stays thin.
+
+Findings of this project's runs
+-------------------------------
 Findings of this project's runs
 -------------------------------
 
@@ -197,11 +268,10 @@ Findings of this project's runs
    * - P4
      - At ff_hot the conversion's code error is 1.364 LSB against 0.455–0.709 at the other
        corners: the codes near mid-scale run about 1 % steeper than the line through the ends.
-     - minor (within 3 LSB)
-     - None yet; the cause (sampler or hold leakage at ff_hot) is not isolated.
-     - conversion bench at ff_hot; the model's agreement row will show whether the model
-       carries it.
-
+     - moderate
+     - Comparator threshold memory (F1); fixed with it. The sampler's hold droop is
+       0.0023 LSB at ff_hot (P9), so hold leakage is not the cause.
+     - See F2.
    * - P5
      - The stretch figure vref_charge_err_pct read 1.2e8 % in the first whole CI run: the MCS
        calculation's energy a conversion was turned into watts but not into microwatts, a
@@ -212,62 +282,214 @@ Findings of this project's runs
      - conversion bench at tt, signoff sim, schematic: unit 19.84 fF, vref 5.104 µW against
        4.862 µW calculated, 4.98 % (stretch limit 20 %).
 
-Bench wall times
-----------------
+   * - P6
+     - The first version of comparator_memory placed the inputs of its full-scale runs from
+       one unit's step times 511. On the drawn array that scaled the groups' small ratio
+       errors by 511, left the last residue 17 to 23 LSB from zero, and printed 10.3 LSB of
+       shift at ss_cold.
+     - serious (for the check)
+     - The reach is measured by a run of the same moves at zero input
+       (doc/notes/comparator-memory.rst).
+     - The whole run: last residues within 1.3 LSB of their target at every corner.
+   * - P7
+     - With the fit made in the same run, the first-cut comparator gave 2 misses of 1 LSB at
+       ss_hot: the typed-in fit had placed the inputs 0.5 LSB inward of the local line.
+     - serious (for the check)
+     - Eight conversions at ±280 LSB fitted in the same run (stop, alter, resume, since
+       d_cosim cannot restart); the report refits, checks the placement within 0.1 LSB and
+       derives the codes (tools/threshold_post.tcl --fit 8 --check 5).
+     - tests/test_threshold.tcl; ``make crossings`` at ss_hot (case 1, "Crossings").
+   * - P8
+     - The Vref charge figure took the unit capacitor from the charge of a 2 ns step, which
+       moved by 1 % with the time step.
+     - moderate (stretch row)
+     - Unit measured from the current in the middle of a 20 ns ramp.
+     - 19.845 fF at tt at any step (signoff sim, schematic array).
+   * - P9
+     - The sampler's on-resistance (≤ 150 Ω at 1.2 V, ss_hot) and hold droop (≤ 0.25 LSB over
+       770 ns, ff_hot) had no bench.
+     - moderate
+     - benches/sampler.sp, ±50 µA into the top plate while tracking, and full-scale inputs
+       flipped after sampling; rows sampler_ron and sampler_droop.
+     - The whole run, extracted array: Ron 44.5 Ω tt, 43.4 ss_cold, 61.4 ss_hot, 48.3
+       ff_hot; droop 0.00008, 0.00007, 0.0026, 0.0023 LSB. Met.
+   * - P10
+     - The sampler's stress at ss, −40 C, 1.9 V is 1.968 V, over the 1.95 V of the
+       sampler_stress row (1.929 V at ff_hot).
+     - serious (crossing)
+     - Not mended yet, and its cause (which device pair, at which instant) is not isolated;
+       listed in signoff/pending (crossing_sampler_stress).
+     - ``make crossings`` (below).
+   * - P11
+     - The Vref charge a conversion on the extracted array is 59 to 85 % above the MCS
+       calculation (stretch limit 20 %), against 3.5 to 6 % on the schematic array.
+     - moderate (stretch row, gates nothing)
+     - None yet. The drawn array's met2 lanes run under other groups' plates, so each bottom
+       plate couples to the others (1.33 pF from b8), and that coupling is charged from vref
+       at every step. Shielded lanes, or lanes under their own group's plates, are the next
+       step for the layout.
+     - The whole run: 70.3 % tt, 58.9 ss_cold, 59.7 ss_hot, 84.9 ff_hot (vref 8.28 µW at tt).
+   * - P12
+     - The same bottom-plate coupling slows the MSB group's settling: τ 3.84 ns at ss_cold on
+       the extracted array, over the 3.6 ns budget of B4.
+     - minor (the row holds)
+     - None yet; as P11.
+     - dacdrv row 0.146 LSB at ss_cold (limit 0.25), and 0.031 LSB at ss, −40 C, 1.9 V.
 
-Against the B5 budget, from three whole CI runs on clean clones (``.ci/run``, eight parallel
-jobs, empty HOME, 2026-12-24): the first on commit 8edd068; the second on commit 34fcd6f,
-after the offset bench was shortened (P2) and the Vref charge figure fixed (P5); the third on
-commit 238b05e, after the conversion and MSB threshold decks came to share one harness. Each
-bench time is from a run folder's first file to its last; all runs are of the schematic.
+Crossings
+---------
+
+``make crossings`` runs the block benches outside CI at five crossings that the
+specification's ranges allow, with the corners defined in benches/crossings.toml, and the MSB
+threshold check at ss_hot. The comparator, comparator_memory and conversion results below are
+of the kick-cancelling comparator that is committed; the sampling and dacdrv benches do not
+depend on it. All use the extracted array (2026-12-25).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 24 22 22
+   :widths: 16 14 14 14 14 14 14
+
+   * - Crossing
+     - sampling: stress_v, sfdr_db
+     - comparator: decision_ns, cin_ff
+     - comparator_memory (LSB)
+     - dacdrv: residue_lsb, tau_ns
+     - conversion: code_err_lsb
+     - Result
+   * - ss_cold_hv (ss, −40 C, 1.9 V)
+     - 1.968, 89.3
+     - 1.29, 238.8
+     - 1.398
+     - 0.031, 3.18
+     - 0.455
+     - stress and memory missed
+   * - ff_hot_lv (ff, 85 C, 1.7 V)
+     - 1.727, 82.9
+     - 1.15, 237.0
+     - 0.171
+     - 0.0002, 1.88
+     - 0.736
+     - met
+   * - ff_cold_hv (ff, −40 C, 1.9 V)
+     - 1.934, 84.5
+     - 0.90, 240.7
+     - 2.231
+     - 0.002, 2.45
+     - 0.718
+     - memory missed
+   * - ss_hot_plow (ss, 85 C, 1.7 V, res and cap low)
+     - 1.727, 85.0
+     - 1.63, 233.8
+     - 0.157
+     - 0.024, 3.14
+     - 0.455
+     - met
+   * - ff_hot_phigh (ff, 85 C, 1.9 V, res and cap high)
+     - 1.927, 82.6
+     - 0.92, 238.5
+     - 0.238
+     - 0.001, 2.34
+     - 0.455
+     - met
+
+Every comparator run held its value through reset (hold failures 0). The memory misses at the
+two 1.9 V crossings come from the full runs (nine equal decisions), with 0.025 and 0.008 LSB
+after eight. Their cause at the cold, high-supply crossings is not isolated. They fall under the pending row squall:spec:comparator_memory, and the
+sampler's stress under crossing_sampler_stress. In an earlier crossings run, with a comparator
+variant that was not kept (attempt 3 of F1), the conversion at ff_cold_hv ran out of its
+10-minute time with eight simulations on the machine; in the run above it finished.
+The MSB threshold check at ss_hot (``make crossings``, extracted array, kick-cancelling
+comparator, 7 min 6 s) fitted gain 1.0147 and placed its inputs at −252.79, +251.79, −251.79,
++252.79 and −252.79 LSB. They gave 255, 767, 256, 768 and 255, every code as expected
+(msb_code_misses 0, row msb_threshold_misses met).
+
+Offset at the extreme corners
+-----------------------------
+
+``make offset-corners`` runs the offset bench over 30 fixed-seed draws at ss_cold and ff_hot,
+outside CI. With the kick-cancelling comparator and the extracted array (2026-12-25, four jobs,
+about 2 minutes a corner) the offset was −3.79 to +3.28 LSB at ss_cold (σ 2.76 mV) and −3.93 to
++3.37 LSB at ff_hot (σ 2.85 mV), against ±6 LSB. Met at both corners.
+
+Bench wall times
+----------------
+
+Against the B5 budget. The first three columns are from whole CI runs on clean clones
+(``.ci/run``, eight parallel jobs, empty HOME, 2026-12-24) of the schematic array: the first on
+commit 8edd068, the second on 34fcd6f, the third on 238b05e. The last column is from the whole
+run of 2026-12-25 (five jobs, extracted array, kick-cancelling comparator). Each time is from
+a run folder's first file to its last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 17 17 17 17
 
    * - Bench
      - Budget
-     - First run (8edd068)
-     - Second run (34fcd6f)
-     - Third run (238b05e)
+     - First run
+     - Second run
+     - Third run
+     - Whole run, 2026-12-25
    * - conversion, a corner
      - 8 min
      - 344 to 369 s
      - 350 to 403 s
-     - 474 to 503 s (over budget at tt and ss_cold)
+     - 474 to 503 s
+     - 358 to 399 s
    * - offset, a draw
      - 20 s
-     - 22 to 27 s (over budget; bench shortened, P2)
+     - 22 to 27 s
      - 11.7 to 17.6 s
      - 14.1 to 19.5 s
+     - 12 to 22 s (over budget in some draws)
    * - sampling, a corner
      - 2 min
      - 30 to 41 s
      - 34 to 40 s
      - 44 to 51 s
+     - 35 to 42 s
    * - comparator, a corner and input common mode
      - 2 min
      - 7 to 10 s
      - 8 to 12 s
      - 9 to 15 s
+     - 9 to 11 s
    * - dacdrv, a corner
      - 2 min
      - 12 to 13 s
      - 10 to 14 s
      - 11 to 17 s
+     - 10 to 14 s
+   * - sampler, a corner
+     - 2 min
+     - --
+     - --
+     - --
+     - 3 to 4 s
+   * - comparator_memory, a corner
+     - 2 min
+     - --
+     - --
+     - --
+     - 153 to 168 s (over budget)
+   * - extremes, a corner (whole circuit)
+     - 8 min
+     - --
+     - --
+     - --
+     - 175 to 211 s
+   * - signoff run signoff/squall.toml
+     - --
+     - --
+     - --
+     - --
+     - 14 min 22 s (user 63 min 52 s)
    * - whole CI (.ci/run)
      - 30 min
      - 6 min 50 s
-     - 7 min 21 s (user 38 min 45 s)
-     - 8 min 57 s (user 48 min 44 s)
+     - 7 min 21 s
+     - 8 min 57 s
+     - not run on this tree before the commit
 
-The third run was slower on every bench, by about a quarter in CPU time, though its netlists
-simulate as the second's did: the conversion record at tt and the MSB threshold record at ss_hot
-came out byte for byte the same before and after the harness change (signoff sim, run alone).
-The cause is taken to be the machine's speed at the time, which was not measured. Whatever the
-cause, the conversion bench has no margin on its 8-minute budget, and in the third run it went
-over at tt (493 s) and ss_cold (503 s). This stays open. A shorter conversion bench is the next
-step: a larger time step where nothing switches, or fewer clock periods of track.
-
-The model (≤ 30 s a draw) is not built and has no time yet. The Vref charge stretch figure in
-the second run: 3.53 to 5.78 % over the four corners (limit 20 %).
+comparator_memory goes over the 2-minute budget of a block bench. It needs ten decisions a run
+at a 0.2 ns step and six runs a corner; fewer runs would drop a DAC state. It stays open.

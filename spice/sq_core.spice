@@ -60,26 +60,28 @@ xcc2 vcm avss sky130_fd_pr__cap_mim_m3_1 w=50 l=40
 xca0 avss avdd avss avss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xca1 avss avdd avss avss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* Estimated wire loads: top-plate routing, and met3 bottom plates at about 0.4 fF a unit
+* Estimated wire loads outside the drawn array, whose own wiring comes from its extraction:
+* top plates to the comparator and sampler, and each group's bus from its driver to the array
+* edge (about 50 um of met2 at 0.1 fF/um)
 cwtp topp avss 30f
 cwtn topn avss 30f
-cwp8 bp8 avss 102f
-cwp7 bp7 avss 51f
-cwp6 bp6 avss 26f
-cwp5 bp5 avss 13f
-cwp4 bp4 avss 6.4f
-cwp3 bp3 avss 3.2f
-cwp2 bp2 avss 1.6f
-cwp1 bp1 avss 0.8f
-cwp0 bp0 avss 0.4f
-cwn8 bn8 avss 102f
-cwn7 bn7 avss 51f
-cwn6 bn6 avss 26f
-cwn5 bn5 avss 13f
-cwn4 bn4 avss 6.4f
-cwn3 bn3 avss 3.2f
-cwn2 bn2 avss 1.6f
-cwn1 bn1 avss 0.8f
-cwn0 bn0 avss 0.4f
+cwp8 bp8 avss 5f
+cwp7 bp7 avss 5f
+cwp6 bp6 avss 5f
+cwp5 bp5 avss 5f
+cwp4 bp4 avss 5f
+cwp3 bp3 avss 5f
+cwp2 bp2 avss 5f
+cwp1 bp1 avss 5f
+cwp0 bp0 avss 5f
+cwn8 bn8 avss 5f
+cwn7 bn7 avss 5f
+cwn6 bn6 avss 5f
+cwn5 bn5 avss 5f
+cwn4 bn4 avss 5f
+cwn3 bn3 avss 5f
+cwn2 bn2 avss 5f
+cwn1 bn1 avss 5f
+cwn0 bn0 avss 5f
 cwck ck avss 20f
 .ends sq_core

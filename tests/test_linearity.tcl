@@ -108,3 +108,15 @@ test linearity-19 {a record with other than the asked-for count fails} -body {
     linearity::read_conversions $record 1.8 3
 } -returnCodes error -match glob -result {3 conversions expected, 2 found in *}
 
+
+test linearity-args-1 {a report takes its record and dvdd from its arguments first} -body {
+    linearity::bench_arguments conversion.txt {run/conversion.txt 1.7}
+} -result {run/conversion.txt 1.7}
+
+test linearity-args-2 {a report without dvdd outside signoff fails} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    set result [catch {linearity::bench_arguments conversion.txt {run/conversion.txt}} message]
+    array set ::env $saved
+    list $result $message
+} -result {1 {give dvdd, or run under signoff}}

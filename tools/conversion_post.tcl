@@ -7,20 +7,8 @@ source [file join [file dirname [info script]] linearity.tcl]
 set expected 11
 set lsb $linearity::lsb
 
-if {[llength $argv] > 0} {
-    set record [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set record [file join $env(SIGNOFF_DIR) conversion.txt]
-} else {
-    puts stderr "conversion_post: give the record, or run under signoff"
-    exit 2
-}
-if {[llength $argv] > 1} {
-    set supply [lindex $argv 1]
-} elseif {[info exists env(SIGNOFF_DVDD)]} {
-    set supply $env(SIGNOFF_DVDD)
-} else {
-    puts stderr "conversion_post: give dvdd, or run under signoff"
+if {[catch {lassign [linearity::bench_arguments conversion.txt $argv] record supply} message]} {
+    puts stderr "conversion_post: $message"
     exit 2
 }
 

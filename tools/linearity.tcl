@@ -226,3 +226,23 @@ proc linearity::nearest_threshold {offset gain input thresholds} {
     }
     return $best
 }
+
+# Take a bench report's record and dvdd from its arguments, or from signoff's environment
+proc linearity::bench_arguments {file arguments} {
+    global env
+    if {[llength $arguments] > 0} {
+        set record [lindex $arguments 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set record [file join $env(SIGNOFF_DIR) $file]
+    } else {
+        error "give the record, or run under signoff"
+    }
+    if {[llength $arguments] > 1} {
+        set supply [lindex $arguments 1]
+    } elseif {[info exists env(SIGNOFF_DVDD)]} {
+        set supply $env(SIGNOFF_DVDD)
+    } else {
+        error "give dvdd, or run under signoff"
+    }
+    return [list $record $supply]
+}
