@@ -6,7 +6,7 @@ LAYOUT := build/layout/sq_cdac.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test signoff crossings offset-corners clean layout png
+.PHONY: all sim test signoff crossings offset-corners model-draws clean layout png plots
 
 all: $(CONTROLLER) spice/sq_cdac.spice layout
 
@@ -29,6 +29,20 @@ layout:
 png: layout
 	$(PYTHON_EXE) layout/sq_cdac_png.py $(LAYOUT) doc/sq_cdac.png
 
+# Datasheet plots and rows table from the last whole sign-off run; gnuplot-nox is installed if absent
+RUN := build/signoff/squall
+SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)
+plots:
+	command -v gnuplot >/dev/null || $(SUDO) apt-get install -y -q gnuplot-nox
+	tclsh tools/plots.tcl conversion doc/sq_code_error.png "signoff run $(CONFIG)" \
+		"transistors with the extracted array" \
+		$(foreach dir,$(sort $(wildcard $(RUN)/spec/conversion/*)),$(notdir $(dir))=$(dir)/conversion_report.txt)
+	tclsh tools/plots.tcl linearity $(RUN)/spec/model/tt/model_dnl_inl.txt doc/sq_linearity.png \
+		"signoff run $(CONFIG), tt" model
+	tclsh tools/plots.tcl spectrum $(RUN)/spec/model/tt/model_spectrum.txt doc/sq_spectrum.png \
+		"signoff run $(CONFIG), tt" model
+	tclsh tools/datasheet_table.tcl $(RUN)/spec/values.csv $(CONFIG) doc/datasheet_rows.rst
+
 # Run the whole converter at the typical corner
 sim: all
 	signoff sim $(CONFIG) conversion --corner tt
@@ -47,6 +61,11 @@ crossings: all
 offset-corners: all
 	signoff sim $(CONFIG) offset --corner ss_cold --samples 30 -j 4 --out build/signoff/offset-ss_cold
 	signoff sim $(CONFIG) offset --corner ff_hot --samples 30 -j 4 --out build/signoff/offset-ff_hot
+
+# Capacitor-mismatch draws of the model for DNL and INL, too long for CI; record the result
+model-draws: all
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/signoff/model-draws-nominal
+	tclsh tools/model_draws.tcl build/signoff/model-draws-nominal/spec/model/tt 1000 build/model-draws 2
 
 # Run the whole sign-off
 signoff: all

@@ -23,23 +23,13 @@ vinn vsn 0 pwl(0 {vcm-vd0/2} 1330n {vcm-vd0/2} 1332n {vcm-vd1/2} 2330n {vcm-vd1/
 + 8332n {vcm-vd8/2} 9330n {vcm-vd8/2} 9332n {vcm-vd9/2} 10330n {vcm-vd9/2}
 + 10332n {vcm-vd10/2})
 
-* Power over nine whole conversions, from the second sampling instant (1549.5 ns)
+* Power over nine whole conversions, from the second sampling instant (1549.5 ns); the bench's
+* Tcl compares the vref charge of the same window with the MCS calculation
 .meas tran iavdd avg i(vavdd) from=1549.5n to=10549.5n
 .meas tran ivref avg i(vvref) from=1549.5n to=10549.5n
 .meas tran power_uw param='-(vdd*iavdd + vref*ivref)*1e6'
 .meas tran vref_uw param='-vref*ivref*1e6'
-* This corner's unit capacitor, measured apart: the current that a ramp of 1 V in 20 ns drives
-* into one 3 x 3 um unit. The current in the middle of a ramp does not depend on the time step,
-* unlike the charge of a fast step, which moved by 1 % with it.
-vcu cu 0 pwl(0 0 20n 0 40n 1)
-xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-.meas tran icu avg i(vcu) from=25n to=35n
-.meas tran cu_f param='-icu * 20n'
-* Against the MCS calculation, 170.2 C_u Vref^2 a conversion at 1e6 conversions a second;
-* 1e12 = 1e6 conversions/s times 1e6 uW/W, so that both sides are in uW
-.meas tran vref_charge_err_pct param='abs(vref_uw / (170.2 * cu_f * vref * vref * 1e12) - 1) * 100'
-
-.save i(vavdd) i(vvref) i(vcu)
+.save i(vavdd) i(vvref)
 
 * One run only: a .tran card beside a control-section run would simulate twice in batch mode
 .control

@@ -7,10 +7,13 @@ failing case, severity, the fix (or why there is none), and the test or run that
 Results name their run and source. From the drawing of the array on, every bench simulates the
 DAC array from its extracted layout (Magic, capacitance only) and every other block as its
 schematic; lines marked "schematic array" come from the earlier runs with the typed array and
-estimated wire loads. No figure here comes from the model, which is not built yet.
+estimated wire loads. Figures of the rows dnl, inl, sndr and agreement come from the
+real-number model, fed by block runs at the same corner and draw.
 "signoff sim" below means ``signoff sim signoff/squall.toml BENCH --corner C``. "The whole run"
-means ``signoff run signoff/squall.toml -j 5`` on 2026-12-25, on the tree that was then
-committed; the CI run of that commit repeats it.
+means ``signoff run signoff/squall.toml -j 5`` on 2026-12-25 on a committed tree, and the CI run
+of that commit repeats it: for the entries written before the model (F1 to F4, P1 to P9, P12,
+the crossings and the offset corners) the tree of commit d3fe9b5, and for P10, P11, P13 to P18
+and the section on the model and the controller the tree of the commit that adds the model.
 
 Findings of the plan's review
 -----------------------------
@@ -233,8 +236,6 @@ Repairs from the review of the first cut
 
 Findings of this project's runs
 -------------------------------
-Findings of this project's runs
--------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -314,27 +315,180 @@ Findings of this project's runs
      - The whole run, extracted array: Ron 44.5 Ω tt, 43.4 ss_cold, 61.4 ss_hot, 48.3
        ff_hot; droop 0.00008, 0.00007, 0.0026, 0.0023 LSB. Met.
    * - P10
-     - The sampler's stress at ss, −40 C, 1.9 V is 1.968 V, over the 1.95 V of the
-       sampler_stress row (1.929 V at ff_hot).
+     - The sampler's stress at ss, −40 C, 1.9 V was 1.968 V, over the 1.95 V of the
+       sampler_stress row (1.929 V at ff_hot). The boot capacitor's bottom plate fell to
+       −77 mV at the start of hold, below the link devices held at avdd.
      - serious (crossing)
-     - Not mended yet, and its cause (which device pair, at which instant) is not isolated;
-       listed in signoff/pending (crossing_sampler_stress).
-     - ``make crossings`` (below).
+     - A 100 fF MIM from the bottom plate to avss (xbottom_load) keeps it within 17 mV of
+       ground (doc/notes/sampler-stress-crossing.rst). A wider ground switch alone gave 1.960 V.
+     - Sampling bench on a copy of the tree at the five crossings: 1.940 V worst, at
+       ss_cold_hv, and sfdr 83.2 dB or more. The whole run: 1.929 V at ff_hot, sfdr
+       86.33 dB tt, 92.91 ss_cold, 86.52 ss_hot, 81.70 ff_hot.
    * - P11
-     - The Vref charge a conversion on the extracted array is 59 to 85 % above the MCS
-       calculation (stretch limit 20 %), against 3.5 to 6 % on the schematic array.
+     - The Vref charge on the extracted array is 48 to 67 % above the MCS calculation for the
+       codes converted in the measured window (stretch limit 20 %), against 3.5 to 6 % on the
+       schematic array.
      - moderate (stretch row, gates nothing)
      - None yet. The drawn array's met2 lanes run under other groups' plates, so each bottom
        plate couples to the others (1.33 pF from b8), and that coupling is charged from vref
        at every step. Shielded lanes, or lanes under their own group's plates, are the next
-       step for the layout.
-     - The whole run: 70.3 % tt, 58.9 ss_cold, 59.7 ss_hot, 84.9 ff_hot (vref 8.28 µW at tt).
+       step for the layout. The MSB step alone draws 1.72 times its calculated charge.
+     - The whole run: 56.6 % tt (62.11 pC measured against 39.67 pC calculated over nine
+       conversions), 48.1 ss_cold, 48.7 ss_hot, 66.9 ff_hot.
    * - P12
      - The same bottom-plate coupling slows the MSB group's settling: τ 3.84 ns at ss_cold on
        the extracted array, over the 3.6 ns budget of B4.
      - minor (the row holds)
      - None yet; as P11.
      - dacdrv row 0.146 LSB at ss_cold (limit 0.25), and 0.031 LSB at ss, −40 C, 1.9 V.
+   * - P13
+     - The row vref_charge compared nine particular conversions with the mean over all codes,
+       170.2 C_u Vref², which is a different quantity.
+     - moderate (stretch row)
+     - tools/mcs_energy.tcl computes the charge of each code from the measured group
+       capacitances and top-plate parasitic, and the conversion bench sums it over exactly the
+       conversions whose switching lies in the window (conversions 1 to 9). Returning to vcm
+       draws no vref charge in the calculation; the transistor run gives back 0.038 pC a
+       conversion there, 0.6 % of a conversion's charge.
+     - tests/test_mcs_energy.tcl (3-bit case by hand, 170.167 for 10 bits, scaling,
+       complementary codes, malformed descriptions); row vref_charge in the whole run (P11).
+   * - P14
+     - The plan's unit mismatch, σ 0.93 %, is not the kit's: sw_mm_cmim / sqrt(w l) gives
+       0.149 % for a 3 × 3 µm unit. The DNL and INL spread is then set by the extracted
+       array's systematic errors, not by random mismatch: the groups' lanes couple to the top
+       plate (group 4 +1 %, group 2 +2 %, the large groups +0.4 %), which gives −0.17 LSB of
+       DNL at codes 63 and 64 and about 0.36 LSB of INL.
+     - minor
+     - None needed: both stay well inside their limits.
+     - 1000 model draws (``make model-draws``, unit mismatch from the kit's formula on the
+       nominal extracted capacitances at tt, 53 min on two jobs): DNL p50 0.174, p99 0.206,
+       max 0.206 LSB; INL p50 0.363, p99 0.396, max 0.412 LSB, against 0.6 and 1.0. The 20
+       ngspice draws of the whole run: DNL 0.173 to 0.205 LSB, INL 0.308 to 0.425 LSB.
+   * - P15
+     - The model's DNL comes from a ramp of 32 steps an LSB, so each code width is resolved
+       to 1/32 LSB. That hides most of the random part (about 0.02 LSB for a group of 256
+       units), and the 20 draws print nearly the same DNL.
+     - minor (for the check)
+     - Not mended. A bisection of each transition would be exact at a similar cost.
+     - tests/test_transitions.tcl; dnl row of a whole run before the model took its
+       comparator offset, 0.17406 to 0.17427 LSB over 20 draws.
+   * - P16
+     - Agreement between the model and the transistor codes on the eleven inputs of the
+       conversion bench was exactly at the 1 LSB limit at three corners while the model had no
+       threshold memory. The pair at ±194.56 LSB gave 313 and 710 on transistors at tt and 314
+       and 709 in the model.
+     - moderate
+     - The model takes its comparator offset and a memory term that follows the DAC's
+       differential move, both from thresholds found by decisions of the whole core with its
+       DAC held in three states (doc/model.rst). At tt the pair now matches. At ff_hot the term
+       (full-state shift −0.567 LSB) moves that pair one code the other way, and at ss_cold
+       and ss_hot the zero input, which lies within 0.03 LSB of a threshold, comes out one
+       code apart.
+     - The whole run: model_diff_lsb 0 tt, 1 ss_cold, 1 ss_hot, 1 ff_hot (row agreement, met).
+   * - P17
+     - In Icarus the controller pulses trk for one clock at the first clock edge while rst_n
+       is still low from time zero: the synchroniser's flops start unknown, no falling edge of
+       rst_n clears them, and the unknown state takes the default branch.
+     - minor (simulation only)
+     - None. In silicon the asynchronous clear holds the synchroniser at zero while rst_n is
+       low. The ctrl_reset test counts unknown outputs only, so it does not flag it; the
+       model's testbench ignores a trk pulse before reset is released.
+     - Seen in the model bench's testbench; ctrl_reset 0 failures.
+   * - P18
+     - The controller's flow times the slow corner with the 1.60 V Liberty (the library has no
+       1.7 V file) and uses the flow's one nominal RC extraction at both corners.
+     - minor
+     - The 1.60 V corner is slower than the specified 1.7 V supply, so it is the safe side.
+       The RC corner is not varied.
+     - ctrl_flow: 0 violations, setup slack 0.443 ns (slow), hold slack 0.104 ns (fast), 5 %
+       derate, 72 s.
+   * - P19
+     - The comparator_memory bench reads the latch nodes at 0.3 V, and that readout disagrees
+       with the decisions in a full DAC state. The model's threshold search, by decisions,
+       finds a full-state shift of 0.408 LSB at tt (the bench: 0.388 LSB) but 0.567 LSB at
+       ff_hot, where the bench prints 0.227 LSB from its readout.
+     - moderate (for the check)
+     - Not mended. The two runs are not the same case (the model's holds the DAC in a static
+       state, the bench steps it through a run of decisions), so the bench's ff_hot figure is
+       not shown wrong, but its readout is not checked against decisions either. The row is
+       already missed and pending at tt.
+     - Model bench, block runs of the whole run: memory_up_lsb 0.408 tt, 0.140 ss_cold, 0.113
+       ss_hot, −0.567 ff_hot.
+   * - P20
+     - The model's threshold search stalled in 3 of 20 mismatch draws at tt ("no bracket
+       after 8 tries"): inside a bracket it chased the secant of a latch readout that the kick
+       biases, and the dnl and inl rows gave no value.
+     - serious (for the check)
+     - Inside a bracket each pair straddles its middle; 16 tries; decisions crossing by less
+       than 0.12 LSB give the threshold at their mean (doc/notes/model-threshold-search.rst).
+     - signoff sim of the model bench, 20 draws at tt: every draw ran, 26 to 36 s each; the
+       whole run: 20 draws, 26.5 to 38.9 s each.
+
+Model, controller and planted faults
+------------------------------------
+
+The model (doc/model.rst) was run by its own bench at every corner and over 20 capacitor
+mismatch draws at tt, in the whole run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sndr_db
+     - dnl_lsb
+     - inl_lsb
+     - alpha_pct
+     - comparator noise (estimate from .noise)
+     - agreement (model_diff_lsb)
+   * - tt
+     - 59.32
+     - 0.174
+     - 0.352
+     - 2.49
+     - 301 µV
+     - 0
+   * - ss_cold
+     - 59.50
+     - 0.143
+     - 0.457
+     - 2.06
+     - 246 µV
+     - 1
+   * - ss_hot
+     - 59.49
+     - 0.144
+     - 0.356
+     - 2.12
+     - 334 µV
+     - 1
+   * - ff_hot
+     - 59.22
+     - 0.205
+     - 0.375
+     - 2.92
+     - 341 µV
+     - 1
+
+Over the 20 draws at tt the DNL was 0.173 to 0.205 LSB and the INL 0.308 to 0.425 LSB, and
+the comparator offset that the block runs found ranged from −1.63 to +1.27 LSB over the draws
+(within 0.0001 LSB at the nominal corners). That is the comparator's part of the offset row,
+whose 30 draws of samplers and comparator give −3.99 to +3.52 LSB. The model's
+α is the top plate's whole parasitic over the array (the comparator in reset, the off sampler
+and the wire load included), and the sampler's gain of 0.989 to 0.993 comes on top; their
+product, 1.0159 at tt, 1.0138 at ss_cold and ss_hot and 1.0183 at ff_hot, compares with the
+transistor fits of 1.01665, 1.01404, 1.01404 and 1.01628. The 1000-draw distribution is in P14.
+
+The controller's bench counted 0 failures over 2052 conversions (every code, three resets in
+the middle of a conversion), its reset test 0 unknown outputs over 480 resets at every phase
+and several offsets from the clock edge, and the stock flow routed it with 0 violations, setup
+slack 0.443 ns at the slow corner and hold slack 0.104 ns at the fast one, with a 5 % derate.
+
+The planted faults of the plan, each a patch that signoff applies to a copy, were all caught in
+the whole run: fault 1 (one unit of group 128 wired to the dummy's lane) by the dnl row, 1.000 to
+1.038 LSB over the 20 draws; fault 2 (the bootstrap capacitor's lower plate held at avss) by the sfdr
+row, 51.3 dB at ss_cold; fault 3 (a unit of group 64 wired to group 32) by LVS in
+signoff/sq_cdac.toml; fault 4 (the n side taking the p side's r and g) by ctrl_bench, 131323
+failures.
 
 Crossings
 ---------
@@ -493,3 +647,10 @@ a run folder's first file to its last.
 
 comparator_memory goes over the 2-minute budget of a block bench. It needs ten decisions a run
 at a 0.2 ns step and six runs a corner; fewer runs would drop a DAC state. It stays open.
+
+The whole run of the commit that adds the model (six jobs, 2026-12-25) took 16 min 23 s. Its
+bench times: conversion 268 to 283 s a corner (now with the model's block runs and the model on
+its eleven inputs), model 26.5 to 38.9 s a draw against the 30 s budget (over it in some
+draws, since the threshold search took 14 to 32 decisions), offset 11.2 to 12.9 s a draw,
+comparator_memory 117 to 123 s, extremes 113 to 118 s, ctrl_flow 72 s, ctrl_bench 1.4 s and
+ctrl_reset 0.2 s. Its planted faults took 321 s.

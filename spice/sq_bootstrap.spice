@@ -18,6 +18,12 @@ xswitch vin gate vout avss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=
 * Boot capacitor, met3 plate on the bottom
 xboot boot_top boot_bottom sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF leaves 0.95 avdd of gate drive after sharing
 
+* Hold the bottom plate near ground until late rises
+* At the start of hold the falling gate still pulls the boot capacitor down through the link,
+* and the bottom plate floats once the input device opens. At the bottom of the input range it
+* fell to -77 mV, which put 1.968 V across the link devices at ss, -40 C, 1.9 V.
+xbottom_load boot_bottom avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, keeps the plate within 20 mV of ground
+
 * Charge the capacitor in hold
 xcharge avdd gate boot_top boot_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so it draws little from the plate before the bottom falls
 xground boot_bottom late avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate under 0.1 V within 0.3 ns of late

@@ -120,3 +120,8 @@ test linearity-args-2 {a report without dvdd outside signoff fails} -body {
     array set ::env $saved
     list $result $message
 } -result {1 {give dvdd, or run under signoff}}
+
+test linearity-inputs-1 {pairs split into inputs in LSB and codes, in their order} -body {
+    lassign [linearity::inputs_and_codes [list [list [expr {2.4 / 1024 * 10}] 522] [list [expr {-2.4 / 1024 * 3}] 509]]] inputs codes
+    list [format %.6f [lindex $inputs 0]] [format %.6f [lindex $inputs 1]] $codes
+} -result {10.000000 -3.000000 {522 509}}

@@ -5,7 +5,6 @@
 source [file join [file dirname [info script]] linearity.tcl]
 
 set expected 11
-set lsb $linearity::lsb
 
 if {[catch {lassign [linearity::bench_arguments conversion.txt $argv] record supply} message]} {
     puts stderr "conversion_post: $message"
@@ -21,13 +20,7 @@ if {[catch {
 }
 
 # Report each code against the fitted line
-set inputs {}
-set codes {}
-foreach pair $pairs {
-    lassign $pair input code
-    lappend inputs [expr {$input / $lsb}]
-    lappend codes $code
-}
+lassign [linearity::inputs_and_codes $pairs] inputs codes
 lassign [linearity::fit $inputs $codes] offset gain
 set number 0
 foreach input $inputs code $codes residual [linearity::residuals $inputs $codes] {

@@ -198,6 +198,19 @@ proc linearity::read_conversions {record supply count} {
     return $pairs
 }
 
+# Split {input code} pairs into inputs in LSB and codes
+proc linearity::inputs_and_codes {pairs} {
+    variable lsb
+    set inputs {}
+    set codes {}
+    foreach pair $pairs {
+        lassign $pair input code
+        lappend inputs [expr {$input / $lsb}]
+        lappend codes $code
+    }
+    return [list $inputs $codes]
+}
+
 # Code that the fitted line gives an input (LSB): the line's value rounded to the nearest code
 proc linearity::line_code {offset gain input} {
     set code [expr {int(floor($offset + $gain * $input + 0.5))}]

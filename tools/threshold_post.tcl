@@ -76,13 +76,7 @@ if {[catch {
 # Fit the line, then derive each checked code from it
 if {$fitting} {
     if {[catch {
-        set inputs {}
-        set codes {}
-        foreach pair [lrange $pairs 0 [expr {$fit_count - 1}]] {
-            lassign $pair input code
-            lappend inputs [expr {$input / $lsb}]
-            lappend codes $code
-        }
+        lassign [linearity::inputs_and_codes [lrange $pairs 0 [expr {$fit_count - 1}]]] inputs codes
         lassign [linearity::fit $inputs $codes] offset gain
         puts [format "threshold_post: line from %d conversions, code = %.3f + %.5f * input (LSB)" \
             $fit_count $offset $gain]

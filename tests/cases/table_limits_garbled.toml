@@ -1,0 +1,4 @@
+# garbled limits file
+[[spec]]
+name = "cin"
+max 250

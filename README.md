@@ -9,10 +9,12 @@ differential (one LSB is 2.34 mV), vref 1.2 V, vcm 0.6 V, supply 1.7 to 1.9 V, �
 
 Every analog block is kit transistors and capacitors as a hand-written SPICE subcircuit, and the
 controller is synthesisable SystemVerilog that acts in the transistor runs through ngspice's
-d_cosim (Icarus). The DAC array (sq_cdac) is drawn, in Magic Tcl from the kit's cap_mim_m3_1
-generator, and every bench simulates it from its extracted layout; the samplers, drivers,
-comparator, clock buffer and top level are not drawn yet. The real-number model is not built;
-signoff/pending lists all that is open.
+d_cosim (Icarus) and is routed with sky130_fd_sc_hd by the stock OpenROAD flow. The DAC array
+(sq_cdac) is drawn, in Magic Tcl from the kit's cap_mim_m3_1 generator, and every bench
+simulates it from its extracted layout; the samplers, drivers, comparator, clock buffer and top
+level are not drawn. A real-number SystemVerilog model, fed by block runs at each corner and
+draw, gives the DNL, INL and SNDR. The datasheet is doc/datasheet.rst; signoff/pending lists
+what is open.
 
 ## Block diagram
 
@@ -36,47 +38,46 @@ signoff/pending lists all that is open.
 | spice/sq_core.spice | Hand-written top level: samplers, arrays, 18 drivers, comparator, clock buffer, decaps, wire loads |
 | layout/ | sq_cdac.tcl (Magic: the common-centroid array with its dummy ring, `make layout`) and sq_cdac_png.py (doc/sq_cdac.png, `make png`) |
 | rtl/sq_ctrl.sv | SAR controller: 13-clock schedule, two-flop reset synchroniser |
-| benches/ | ngspice decks; benches/sq_ctrl_io.spice puts the controller in d_cosim between kit buffers; benches/sq_macro_bench.spice is the whole-macro harness that the conversion and MSB threshold decks share |
-| tools/ | Measurement code (Tcl): straight-line fit and code error, spectrum, bench reports |
+| model/ | sq_adc_model.sv (the real-number model of the analog front end) and sq_adc_tb.sv (its testbench around the controller); doc/model.rst |
+| flow/ | The controller's stock-flow configuration, constraints and the timing script of ctrl_flow |
+| benches/ | ngspice decks and the Tcl command benches (conversion, model, ctrl_bench, ctrl_reset, ctrl_flow); benches/sq_ctrl_io.spice puts the controller in d_cosim between kit buffers; benches/sq_macro_bench.spice is the whole-macro harness |
+| tools/ | Tcl: straight-line fit and code error, spectrum, DNL and INL, the model's block runs, the MCS energy calculator, bench reports, the datasheet's plots and rows table |
 | signoff/ | squall.toml (every row, kind models), sq_cdac.toml (the drawn array alone, kind analog), the locked limits' copy, and signoff/pending |
-| doc/ | Design review table and design notes |
+| doc/ | Datasheet, design review table, model description and design notes |
 
 ## Results
 
-The figures below come from `signoff run signoff/squall.toml -j 5` and `signoff run
-signoff/sq_cdac.toml` on 2026-12-25, on the tree of this commit. "Extracted array" means that
-the DAC array was simulated from its extracted layout (Magic, capacitance only) and every other
-block from its schematic. None comes from the model.
+doc/datasheet.rst holds every row with its limit, its value at each corner and its source,
+generated from the whole sign-off run (`make plots` writes doc/datasheet_rows.rst and the
+plots). In short, from `signoff run signoff/squall.toml -j 5` on 2026-12-25 on the tree of
+this commit:
 
-| Figure | Limit | Value at tt | Worst corner | Source, run |
-|---|---|---|---|---|
-| Conversion: worst code error of 11 DC inputs over ±95 % after a straight-line fit | ≤ 3 LSB | 0.745 LSB | 0.745 LSB at tt | extracted array; `conversion` bench, four corners |
-| Untrimmed offset, mean ± 3σ over 30 fixed-seed draws | within ±6 LSB | −3.76 to +3.20 LSB | tt only (the row's corner) | extracted array; `offset` bench, 30 draws at tt |
-| SFDR, full-scale near-Nyquist sine held on the arrays | ≥ 66 dB | 85.9 dB | 81.0 dB at ff_hot | extracted array; `sampling` bench, four corners |
-| Power, avdd plus vref at 1 MS/s, controller excluded | ≤ 300 µW | 30.5 µW (vref 8.3 µW) | — (typical row) | extracted array; `conversion` bench, tt |
-| Stretch: Vref charge a conversion against the MCS calculation | within 20 % | 70.3 % (missed) | 84.9 % at ff_hot | extracted array; `conversion` bench; design review P11 |
-| Sampler stress, largest terminal-pair voltage (own row) | ≤ 1.95 V | 1.831 V | 1.929 V at ff_hot | extracted array; `sampling` bench |
-| Sampler on-resistance at vin = 1.2 V (own row) | ≤ 150 Ω | 44.5 Ω | 61.4 Ω at ss_hot | extracted array; `sampler` bench |
-| Sampler hold droop over 770 ns (own row) | ≤ 0.25 LSB | 0.00008 LSB | 0.0026 LSB at ss_hot | extracted array; `sampler` bench |
-| Comparator decision at ±0.5 LSB, cm 0.55/0.65 V (own row) | ≤ 5 ns | 1.21 ns | 2.06 ns at ss_cold | schematic; `comparator` bench |
-| Comparator input capacitance (own row) | ≤ 250 fF | 237 fF | 238 fF at ff_hot | schematic; `comparator` bench |
-| Comparator threshold memory on the floating top plates (own row) | ≤ 0.25 LSB | 0.395 LSB (missed) | 0.395 LSB at tt | extracted array; `comparator_memory` bench; pending after three attempts |
-| Zero input after ±110 %: code spread, overrange misses (own rows) | ≤ 1 LSB, 0 | 1 LSB, 0 | 1 LSB, 0 at every corner | extracted array; `extremes` bench |
-| MSB group residue at the falling edge, ck 43 % high (own row) | ≤ 0.25 LSB | 0.0033 LSB | 0.146 LSB at ss_cold | extracted array; `dacdrv` bench |
-| Drawn array: ratio error of group 256 against the rest (sq_cdac.toml) | ≤ 0.1 LSB | 0.036 LSB | 0.042 LSB at ff_hot | extracted array; `cdac_caps` bench; DRC, LVS clean |
-| DNL, INL, SNDR, agreement | 0.6 LSB, 1 LSB, 56 dB, 1 LSB | not built | — | model not built; listed in signoff/pending |
-| Controller bench, reset test, routed slack | 0 failures, 0 violations, ≥ 0 ns | not built | — | listed in signoff/pending |
+| Figure | Limit | Worst over the corners | Source |
+|---|---|---|---|
+| Conversion code error, 11 DC inputs, after a straight-line fit | ≤ 3 LSB | 0.745 LSB (tt) | transistors, extracted array |
+| Untrimmed offset, mean ± 3σ of 30 draws at tt | ±6 LSB | −3.99 to +3.52 LSB | transistors, extracted array |
+| DNL / INL, 20 capacitor-mismatch draws at tt | 0.6 / 1.0 LSB | 0.205 / 0.425 LSB | model |
+| SNDR, −0.5 dBFS near-Nyquist sine | ≥ 56 dB | 59.22 dB (ff_hot) | model |
+| SFDR of the held sine | ≥ 66 dB | 81.7 dB (ff_hot) | transistors, extracted array |
+| Power at 1 MS/s, tt | ≤ 300 µW | 30.5 µW | transistors, extracted array |
+| Agreement of the model with the transistor codes | ≤ 1 LSB | 1 LSB (0 at tt) | model against transistors |
+| Controller bench, reset test, routing violations | 0 | 0 | RTL in Icarus, stock flow |
+| Controller setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.443 / 0.104 ns | stock flow |
+| Comparator threshold memory (own row) | ≤ 0.25 LSB | 0.388 LSB (tt), missed | transistors, extracted array |
 
-The drawn array is shown below (doc/sq_cdac.png, 109 × 156 µm, 512 units and a ring of 96
-dummies). Runs outside CI (`make crossings`, `make offset-corners`) are recorded in
-doc/design_review.rst, misses too.
+The comparator memory row is missed after three recorded attempts and stands in
+signoff/pending with its best figure; so does the stretch row vref_charge (48 to 67 %). The
+drawn array is shown below (doc/sq_cdac.png, 109 × 156 µm, 512 units and a ring of 96
+dummies). Runs outside CI (`make crossings`, `make offset-corners`, `make model-draws`) are
+recorded in doc/design_review.rst, misses too.
 
 ![Drawn DAC array](doc/sq_cdac.png)
 
 ## Commands
 
 A fresh machine needs the kit under `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, Icarus
-Verilog, Magic, Tcl 8.6, make, patch, and `signoff`, the sign-off tool this project needs. `signoff run`
+Verilog, Magic, OpenROAD and Yosys with the OpenROAD flow at `$FLOW_HOME`, Tcl 8.6, make, patch,
+gnuplot-nox (for `make plots` and its tests), and `signoff`, the sign-off tool this project needs. `signoff run`
 ends with one verdict line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that
 failed is on signoff/pending.
 
@@ -87,6 +88,8 @@ failed is on signoff/pending.
     make png      # redraw doc/sq_cdac.png from the layout (KLayout's Python module)
     make crossings       # block benches at the crossings and the MSB threshold check, outside CI
     make offset-corners  # offset over 30 draws at ss_cold and ff_hot, outside CI
+    make model-draws     # 1000 capacitor-mismatch draws of the model for DNL and INL, outside CI
+    make plots           # datasheet plots and rows table from the last whole sign-off run
 
 CI is `.ci/run`: it installs what it uses, builds from source, runs `make test`, runs
 `signoff run` on each configuration in signoff/, and prints signoff/pending.
