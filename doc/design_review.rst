@@ -362,12 +362,16 @@ Findings of this project's runs
      - None needed: both stay well inside their limits.
      - 1000 model draws (``make model-draws``, unit mismatch from the kit's formula on the
        nominal extracted capacitances at tt, 53 min on two jobs): DNL p50 0.174, p99 0.206,
-       max 0.206 LSB; INL p50 0.363, p99 0.396, max 0.412 LSB, against 0.6 and 1.0. The 20
-       ngspice draws of the whole run: DNL 0.173 to 0.205 LSB, INL 0.308 to 0.425 LSB.
+       max 0.206 LSB; INL p50 0.363, p99 0.396, max 0.412 LSB, against 0.6 and 1.0. That run
+       came before the model took the comparator's offset and memory and before the sampler's
+       last change, and was not repeated. The 20 ngspice draws of the whole run, which draw the
+       comparator too, gave DNL 0.173 to 0.205 LSB and INL 0.308 to 0.425 LSB, beyond that
+       p99, so the 1000 draws understate the spread that the comparator adds.
    * - P15
      - The model's DNL comes from a ramp of 32 steps an LSB, so each code width is resolved
        to 1/32 LSB. That hides most of the random part (about 0.02 LSB for a group of 256
-       units), and the 20 draws print nearly the same DNL.
+       units), and before the model took the comparator's offset and memory the 20 draws
+       printed nearly the same DNL.
      - minor (for the check)
      - Not mended. A bisection of each transition would be exact at a similar cost.
      - tests/test_transitions.tcl; dnl row of a whole run before the model took its
