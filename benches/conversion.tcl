@@ -52,7 +52,10 @@ puts $report
 set handle [open [file join $folder conversion_report.txt] w]
 puts $handle $report
 close $handle
-if {[catch {set pairs [linearity::read_conversions $record $supply 11]} message]} {
+if {[catch {
+    set table [linearity::read_table $record]
+    set pairs [linearity::table_conversions $table $supply 11 $record]
+} message]} {
     fail $message
 }
 lassign [linearity::inputs_and_codes $pairs] inputs codes
@@ -85,7 +88,6 @@ if {[catch {
         lappend groups [dict get $values cap_p_$group]
     }
     set array [mcs::array [dict get $values vref] $groups [dict get $values cap_dummy_p] [dict get $values cap_par_p]]
-    set table [linearity::read_table $record]
     set samples [linearity::crossings $table trk [expr {0.5 * $supply}] fall]
     set conversions [lmap sample $samples code $codes {list $sample $code}]
     lassign [mcs::window_charge $array $conversions $window_start $window_end $clock_period] counted calculated

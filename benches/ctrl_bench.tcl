@@ -2,18 +2,14 @@
 # Controller testbench in Icarus
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools icarus_bench.tcl]
 
 proc fail {message} {
     puts stderr "ctrl_bench: $message"
     exit 1
 }
 
-if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-    set run [file normalize $::env(SIGNOFF_DIR)]
-} else {
-    set run [file join $root build ctrl_bench]
-}
-file mkdir $run
+set run [icarus_bench::folder $root ctrl_bench]
 
 # Write an ideal front end: a 512-unit array with its vcm unit, no offset, noise or memory
 set parameters [file join $run ideal_model.txt]
@@ -31,26 +27,11 @@ close $channel
 
 # Compile the bench, the controller and the model
 puts "ctrl_bench: compiling in $run"
-set image [file join $run ctrl_bench.vvp]
-set sources [list benches/ctrl_bench.sv rtl/sq_ctrl.sv model/sq_adc_model.sv]
-set sources [lmap source $sources {file join $root $source}]
-if {[catch {exec iverilog -g2012 -s ctrl_bench -o $image {*}$sources 2>@1} message]} {
-    puts $message
-    fail "compiling failed"
+if {[catch {icarus_bench::compile $root $run ctrl_bench} image]} {
+    fail $image
 }
 
 # Run it and pass its lines on
-set channel [open [list | vvp -n $image +model_params=$parameters 2>@1] r]
-set figures {}
-while {[gets $channel line] >= 0} {
-    puts $line
-    if {[regexp {^failures = (\d+)$} $line -> count]} {
-        lappend figures $count
-    }
-}
-if {[catch {close $channel} message]} {
-    fail "the simulation failed: $message"
-}
-if {[llength $figures] != 1} {
-    fail "the simulation printed [llength $figures] failure counts, one expected"
+if {[catch {icarus_bench::run $image [list +model_params=$parameters]} message]} {
+    fail $message
 }

@@ -188,14 +188,19 @@ proc linearity::code_misses {codes expected} {
     return [list $misses $worst]
 }
 
-# Read a bench record and return its conversions as {input code} pairs; there must be count
-proc linearity::read_conversions {record supply count} {
+# Return a record table's conversions as {input code} pairs; there must be count
+proc linearity::table_conversions {table supply count {source "the record"}} {
     variable half_clock
-    set pairs [conversions [read_table $record] $supply $half_clock]
+    set pairs [conversions $table $supply $half_clock]
     if {[llength $pairs] != $count} {
-        error "$count conversions expected, [llength $pairs] found in $record"
+        error "$count conversions expected, [llength $pairs] found in $source"
     }
     return $pairs
+}
+
+# Read a bench record and return its conversions as {input code} pairs; there must be count
+proc linearity::read_conversions {record supply count} {
+    return [table_conversions [read_table $record] $supply $count $record]
 }
 
 # Split {input code} pairs into inputs in LSB and codes
