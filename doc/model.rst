@@ -86,7 +86,8 @@ secant of the latch readout (the latch nodes' difference when their common level
 decision lie within 0.03 LSB of each other. The readout only guides the first steps, because the
 kick biases it by up to 0.3 LSB in a full DAC state (ff_hot) and in mismatch draws; a secant step
 inside the bracket stalled the search in 3 of 20 draws at tt. The three states take about 12 s
-of the block runs at tt.
+of the block runs at tt. These figures are from the model bench's block runs on the extracted
+array (signoff sim and signoff run, 2026-12-25; doc/notes/model-threshold-search.rst).
 
 The comparator noise is an estimate, because ngspice has no periodic noise analysis. A DC
 operating point cannot hold the comparator in its integration phase, so the block run biases a
