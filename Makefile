@@ -6,7 +6,7 @@ LAYOUT := build/layout/sq_cdac.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test signoff crossings offset-corners model-draws clean layout png plots
+.PHONY: all sim test signoff crossings offset-corners model-draws clean layout png plots gnuplot
 
 all: $(CONTROLLER) spice/sq_cdac.spice layout
 
@@ -29,11 +29,15 @@ layout:
 png: layout
 	$(PYTHON_EXE) layout/sq_cdac_png.py $(LAYOUT) doc/sq_cdac.png
 
-# Datasheet plots and rows table from the last whole sign-off run; gnuplot-nox is installed if absent
-RUN := build/signoff/squall
+# Install gnuplot-nox from Debian when absent, for the plots and their tests
 SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)
-plots:
-	command -v gnuplot >/dev/null || $(SUDO) apt-get install -y -q gnuplot-nox
+gnuplot:
+	command -v gnuplot >/dev/null || $(SUDO) apt-get install -y -q gnuplot-nox || \
+		{ $(SUDO) apt-get update -q && $(SUDO) apt-get install -y -q gnuplot-nox; }
+
+# Datasheet plots and rows table from the last whole sign-off run
+RUN := build/signoff/squall
+plots: gnuplot
 	tclsh tools/plots.tcl conversion doc/sq_code_error.png "signoff run $(CONFIG)" \
 		"transistors with the extracted array" \
 		$(foreach dir,$(sort $(wildcard $(RUN)/spec/conversion/*)),$(notdir $(dir))=$(dir)/conversion_report.txt)
@@ -48,7 +52,7 @@ sim: all
 	signoff sim $(CONFIG) conversion --corner tt
 
 # Run the project's own tests
-test: all
+test: all gnuplot
 	tclsh tests/all.tcl
 
 # Runs at worst crossings, too long for CI; record each result in doc/design_review.rst

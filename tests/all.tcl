@@ -22,9 +22,9 @@ if {[file exists $listed]} {
     close $channel
 }
 
-# Record every failure by name
+# Record every failure by name. The wrapper must be imported again, since the import above
+# bound the global test command to tcltest's own.
 set failed_names {}
-proc ::tcltest::ReportFailure {name} {}
 rename ::tcltest::test ::tcltest::plain_test
 proc ::tcltest::test {name args} {
     set before $::tcltest::numTests(Failed)
@@ -33,6 +33,7 @@ proc ::tcltest::test {name args} {
         lappend ::failed_names $name
     }
 }
+namespace import -force ::tcltest::test
 
 # Run each test file in this interpreter
 foreach file [lsort [glob -directory $here test_*.tcl]] {
@@ -53,6 +54,11 @@ foreach name $failed_names {
     } else {
         lappend unlisted $name
     }
+}
+# Count a failure that reached no name as unlisted, so that it can never pass unseen
+set unnamed [expr {$failed - [llength $failed_names]}]
+if {$unnamed > 0} {
+    lappend unlisted "$unnamed failure(s) recorded without a test name"
 }
 foreach name $unlisted {
     puts "FAILED: $name"
