@@ -6,7 +6,7 @@ LAYOUT := build/layout/sq_cdac.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test signoff crossings offset-corners model-draws clean layout png plots gnuplot
+.PHONY: all sim test signoff crossings offset-corners model-draws sine clean layout png plots gnuplot
 
 all: $(CONTROLLER) spice/sq_cdac.spice layout
 
@@ -70,6 +70,10 @@ offset-corners: all
 model-draws: all
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/signoff/model-draws-nominal
 	tclsh tools/model_draws.tcl build/signoff/model-draws-nominal/spec/model/tt 1000 build/model-draws 2
+
+# Whole-circuit sine at tt and ff_hot against the model, too long for CI; record the result
+sine: all
+	signoff sim benches/sine.toml sine --corner tt,ff_hot -j 2 --out build/signoff/sine
 
 # Run the whole sign-off
 signoff: all

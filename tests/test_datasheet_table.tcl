@@ -73,6 +73,25 @@ test table-11 {an array without a layout is a schematic} -body {
     table::source $config array_bench
 } -result schematic
 
+test table-11b {every drawn block that a bench simulates is named, in either order of the cells} -body {
+    set config [table::read_config [case table_config.toml]]
+    set array [dict create name sq_cdac layout build/layout/sq_cdac.gds]
+    set comparator [dict create name sq_comparator layout build/layout/sq_comparator.gds]
+    set result {}
+    foreach cells [list [list $array $comparator] [list $comparator $array]] {
+        dict set config cell $cells
+        lappend result [lmap bench {array_bench plain_bench command_bench} {table::source $config $bench}]
+    }
+    set result
+} -result {{{extracted array and comparator} {extracted comparator} {extracted array and comparator}} {{extracted array and comparator} {extracted comparator} {extracted array and comparator}}}
+
+test table-11c {a model bench names the drawn blocks of its block runs} -body {
+    set config [table::read_config [case table_config.toml]]
+    dict set config cell [list [dict create name sq_comparator layout build/layout/sq_comparator.gds]]
+    dict lappend config bench [dict create name model command "tclsh benches/model.tcl" cell {sq_cdac sq_comparator}]
+    table::source $config model
+} -result {model, block runs on the extracted comparator}
+
 foreach {number file message} {
     12 table_values_number.csv {*line 3: '23x.1' is not a number}
     13 table_values_fields.csv {*line 3: 4 fields where the header has 5}

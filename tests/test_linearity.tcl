@@ -125,3 +125,15 @@ test linearity-inputs-1 {pairs split into inputs in LSB and codes, in their orde
     lassign [linearity::inputs_and_codes [list [list [expr {2.4 / 1024 * 10}] 522] [list [expr {-2.4 / 1024 * 3}] 509]]] inputs codes
     list [format %.6f [lindex $inputs 0]] [format %.6f [lindex $inputs 1]] $codes
 } -result {10.000000 -3.000000 {522 509}}
+
+test linearity-ideal-1 {an ideal quantiser puts zero at 512 and half scale a quarter of the range away, by sign} -body {
+    lmap volts {0.0 0.6 -0.6 -0.001} {linearity::ideal_code $volts}
+} -result {512 768 256 511}
+
+test linearity-ideal-2 {an ideal quantiser clips past both ends of the range} -body {
+    lmap volts {1.3 1.2 -1.2 -1.3} {linearity::ideal_code $volts}
+} -result {1023 1023 0 0}
+
+test linearity-ideal-3 {a garbled input fails} -body {
+    linearity::ideal_code 0.6V
+} -returnCodes error -result {input '0.6V' is not a number}

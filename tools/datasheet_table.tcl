@@ -203,36 +203,65 @@ proc table::deck_places {path cell {seen {}} {top 1}} {
     return 0
 }
 
-# Source of a row's figure: its bench's kind, or what the bench simulates
-proc table::source {config bench} {
+# Short names of the drawn blocks, in the order that the source text lists them
+namespace eval table {
+    variable drawn_names {sq_cdac array sq_comparator comparator sq_bootstrap samplers
+        sq_dacdrv drivers sq_clkbuf {clock buffer}}
+}
+
+# Drawn blocks that a bench simulates, by their short names
+proc table::drawn_simulated {config entry} {
     variable root
-    if {$bench eq "model"} {
-        return model
+    variable drawn_names
+    set drawn {}
+    foreach cell [dict get $config cell] {
+        if {[dict exists $cell name] && [dict exists $cell layout] && [dict get $cell layout] ne ""} {
+            lappend drawn [dict get $cell name]
+        }
     }
+    set names {}
+    foreach {cell name} $drawn_names {
+        if {$cell ni $drawn} {
+            continue
+        }
+        if {[dict exists $entry cell]} {
+            set simulated [expr {$cell in [dict get $entry cell]}]
+        } elseif {[dict exists $entry deck]} {
+            set simulated [deck_places [file join $root [dict get $entry deck]] $cell]
+        } else {
+            error "bench [dict get $entry name] has neither a deck nor a cell list, so its source is unknown"
+        }
+        if {$simulated} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Source of a row's figure: its bench's kind, or what the bench simulates, naming the
+# drawn blocks that it simulates from their extracted layouts
+proc table::source {config bench} {
     if {[string match *_flow $bench]} {
         return flow
     }
     if {[string match ctrl_* $bench]} {
         return RTL
     }
-    set drawn 0
-    foreach cell [dict get $config cell] {
-        if {[dict exists $cell name] && [dict get $cell name] eq "sq_cdac" && [dict exists $cell layout]} {
-            set drawn 1
-        }
-    }
     foreach entry [dict get $config bench] {
         if {[dict get $entry name] ne $bench} {
             continue
         }
-        if {[dict exists $entry cell]} {
-            set simulated [expr {"sq_cdac" in [dict get $entry cell]}]
-        } elseif {[dict exists $entry deck]} {
-            set simulated [deck_places [file join $root [dict get $entry deck]] sq_cdac]
-        } else {
-            error "bench $bench has neither a deck nor a cell list, so its source is unknown"
+        set names [drawn_simulated $config $entry]
+        if {[llength $names] > 1} {
+            set names "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
         }
-        return [expr {$simulated && $drawn ? "extracted array" : "schematic"}]
+        if {$bench eq "model"} {
+            return [expr {$names eq "" ? "model" : "model, block runs on the extracted $names"}]
+        }
+        return [expr {$names eq "" ? "schematic" : "extracted $names"}]
+    }
+    if {$bench eq "model"} {
+        return model
     }
     error "no bench $bench in the configuration"
 }

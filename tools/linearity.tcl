@@ -225,6 +225,15 @@ proc linearity::line_code {offset gain input} {
     return $code
 }
 
+# Code of an ideal 10-bit quantiser for a differential input in volts, 512 at zero
+proc linearity::ideal_code {input} {
+    variable lsb
+    if {![string is double -strict $input]} {
+        error "input '$input' is not a number"
+    }
+    return [expr {min(1023, max(0, int(floor($input / $lsb)) + 512))}]
+}
+
 # Nearest of the given code thresholds (values of the line, such as 767.5) to an input, and the
 # input's signed distance from it in input LSB
 proc linearity::nearest_threshold {offset gain input thresholds} {

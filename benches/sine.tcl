@@ -1,0 +1,78 @@
+#!/usr/bin/env tclsh
+# Whole-circuit sine bench
+
+set root [pwd]
+source [file join $root tools deck.tcl]
+source [file join $root tools linearity.tcl]
+source [file join $root tools model_params.tcl]
+source [file join $root tools spectrum.tcl]
+
+set count 64
+set signal_bin 31
+
+proc fail {message} {
+    puts stderr "sine: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DVDD} {
+    if {![info exists env($name)]} {
+        fail "$name is not set; run this bench through signoff"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+
+# Run the whole circuit on the sine
+puts "sine: transistor run, $count conversions"
+if {[catch {
+    set body [deck::flatten [file join $root benches sine.sp] $root]
+    set text [deck::compose "squall-merge whole-circuit sine" $body \
+                  $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $folder]
+    deck::run $folder sine $text
+    set pairs [linearity::read_conversions [file join $folder sine.txt] $env(SIGNOFF_DVDD) $count]
+} message]} {
+    fail $message
+}
+set volts {}
+set codes {}
+foreach pair $pairs {
+    lappend volts [lindex $pair 0]
+    lappend codes [lindex $pair 1]
+}
+
+# Model codes on the same sampled inputs, noise off, from this run's own block runs
+puts "sine: block runs for the model"
+if {[catch {
+    lassign [model_params::make $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $folder model]] parameters
+    set model_codes [model_params::run_model $parameters $volts [file join $folder model]]
+    set ideal_codes [lmap input $volts {linearity::ideal_code $input}]
+} message]} {
+    fail $message
+}
+
+# Keep each conversion for a look at what costs the SNDR
+set channel [open [file join $folder sine_codes.txt] w]
+puts $channel "input_v transistors model ideal"
+set worst 0
+foreach input $volts code $codes model_code $model_codes ideal_code $ideal_codes {
+    puts $channel [format "%.6f %d %d %d" $input $code $model_code $ideal_code]
+    set worst [expr {max($worst, abs($code - $model_code))}]
+}
+close $channel
+
+# Compare the three spectra
+if {[catch {
+    set transistors [spectrum::analyse $codes $signal_bin]
+    set model [spectrum::analyse $model_codes $signal_bin]
+    set ideal [spectrum::analyse $ideal_codes $signal_bin]
+} message]} {
+    fail $message
+}
+puts [format "sndr_db = %.3f" [dict get $transistors sndr_db]]
+puts [format "sfdr_db = %.3f" [dict get $transistors sfdr_db]]
+puts [format "model_sndr_db = %.3f" [dict get $model sndr_db]]
+puts [format "ideal_sndr_db = %.3f" [dict get $ideal sndr_db]]
+puts [format "model_sndr_diff_db = %.3f" [expr {abs([dict get $transistors sndr_db] - [dict get $model sndr_db])}]]
+puts "model_code_diff_max = $worst"
+puts "codes_min = [tcl::mathfunc::min {*}$codes]"
+puts "codes_max = [tcl::mathfunc::max {*}$codes]"
