@@ -67,9 +67,10 @@ offset-corners: all
 	signoff sim $(CONFIG) offset --corner ff_hot --samples 30 -j 4 --out build/signoff/offset-ff_hot
 
 # Capacitor-mismatch draws of the model for DNL and INL, too long for CI; record the result
+DRAW_JOBS ?= 2
 model-draws: all
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/signoff/model-draws-nominal
-	tclsh tools/model_draws.tcl build/signoff/model-draws-nominal/spec/model/tt 1000 build/model-draws 2
+	tclsh tools/model_draws.tcl build/signoff/model-draws-nominal/spec/model/tt 1000 build/model-draws $(DRAW_JOBS)
 
 # Whole-circuit sine at tt and ff_hot against the model, too long for CI; record the result
 sine: all

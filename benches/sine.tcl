@@ -29,16 +29,28 @@ if {[catch {
     set text [deck::compose "squall-merge whole-circuit sine" $body \
                   $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $folder]
     deck::run $folder sine $text
-    set pairs [linearity::read_conversions [file join $folder sine.txt] $env(SIGNOFF_DVDD) $count]
+    set record [file join $folder sine.txt]
+    set table [linearity::read_table $record]
+    set codes [lmap pair [linearity::table_conversions $table $env(SIGNOFF_DVDD) $count $record] {
+        lindex $pair 1
+    }]
+    set samples [lrange [linearity::crossings $table trk [expr {0.5 * $env(SIGNOFF_DVDD)}] fall] 0 [expr {$count - 1}]]
 } message]} {
     fail $message
 }
-set volts {}
-set codes {}
-foreach pair $pairs {
-    lappend volts [lindex $pair 0]
-    lappend codes [lindex $pair 1]
+
+# Find the instant whose input the transistors held, so that the model and the ideal quantiser
+# see the same inputs. The top plates track through the source and switch resistance, so the
+# held value is the input of a few ns before trk falls; the sine moves up to 1.5 LSB a ns.
+if {[catch {
+    set delays [lmap step [lsearch -all [lrepeat 201 x] x] {expr {($step - 100) * 0.1e-9}}]
+    lassign [linearity::sample_delay $table $samples $codes $delays] delay rms
+    set volts [linearity::inputs_at $table [lmap sample $samples {expr {$sample + $delay}}]]
+} message]} {
+    fail $message
 }
+puts [format "sample_delay_ns = %.2f" [expr {$delay * 1e9}]]
+puts [format "line_rms_lsb = %.3f" $rms]
 
 # Model codes on the same sampled inputs, noise off, from this run's own block runs
 puts "sine: block runs for the model"

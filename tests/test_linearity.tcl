@@ -137,3 +137,48 @@ test linearity-ideal-2 {an ideal quantiser clips past both ends of the range} -b
 test linearity-ideal-3 {a garbled input fails} -body {
     linearity::ideal_code 0.6V
 } -returnCodes error -result {input '0.6V' is not a number}
+
+# Record of a 31/64 MHz sine of 1.1 V differential amplitude, in short windows about 64
+# sampling edges 1 us apart, and the codes of a quantiser of gain 1.02 that samples it late
+proc delayed_sine_case {late} {
+    set lsb [expr {2.4 / 1024}]
+    set omega [expr {2 * acos(-1) * 31.0 / 64 * 1e6}]
+    set rows {}
+    set samples {}
+    set codes {}
+    for {set k 0} {$k < 64} {incr k} {
+        set edge [expr {100e-9 + $k * 1e-6}]
+        lappend samples $edge
+        for {set step -4} {$step <= 20} {incr step} {
+            set time [expr {$edge + $step * 0.5e-9}]
+            set half [expr {0.55 * sin($omega * $time)}]
+            lappend rows [list $time [expr {0.6 + $half}] [expr {0.6 - $half}]]
+        }
+        set input [expr {1.1 * sin($omega * ($edge + $late))}]
+        lappend codes [expr {int(floor(1.02 * $input / $lsb)) + 512}]
+    }
+    return [list [list {time vsp vsn} $rows] $samples $codes]
+}
+
+test linearity-delay-1 {the delay fit finds a 3 ns late sampling instant, whichever order the delays come in} -body {
+    lassign [delayed_sine_case 3e-9] table samples codes
+    set delays [lmap step {0 1 2 3 4 5 6 7 8 9 10 11 12} {expr {$step * 0.5e-9}}]
+    lassign [linearity::sample_delay $table $samples $codes $delays] forward rms
+    lassign [linearity::sample_delay $table $samples $codes [lreverse $delays]] backward
+    list [format %.1f [expr {$forward * 1e9}]] [format %.1f [expr {$backward * 1e9}]] [expr {$rms < 0.35}]
+} -result {3.0 3.0 1}
+
+test linearity-delay-2 {codes sampled on the edge give no delay} -body {
+    lassign [delayed_sine_case 0] table samples codes
+    format %.1f [expr {[lindex [linearity::sample_delay $table $samples $codes {0 1e-9 2e-9 4e-9}] 0] * 1e9}]
+} -result 0.0
+
+test linearity-delay-3 {a delay fit with fewer codes than samples fails} -body {
+    lassign [delayed_sine_case 0] table samples codes
+    linearity::sample_delay $table $samples [lrange $codes 1 end] {0 1e-9}
+} -returnCodes error -result {a delay fit needs three or more samples and as many codes, got 64 and 63}
+
+test linearity-delay-4 {a delay past the record's end fails} -body {
+    lassign [delayed_sine_case 0] table samples codes
+    linearity::sample_delay $table $samples $codes {0 20e-9}
+} -returnCodes error -match glob -result {time * is after the record's end}

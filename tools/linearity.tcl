@@ -124,20 +124,62 @@ proc linearity::value_at {table column time} {
     if {$index < 0} {
         error "no column $column among: $names"
     }
-    set previous {}
-    foreach row $rows {
-        set now [lindex $row 0]
-        if {$now >= $time} {
-            if {$previous eq ""} {
-                return [lindex $row $index]
-            }
-            lassign $previous last_time last_value
-            set share [expr {($time - $last_time) / double($now - $last_time)}]
-            return [expr {$last_value + $share * ([lindex $row $index] - $last_value)}]
-        }
-        set previous [list $now [lindex $row $index]]
+
+    # Find the first row at or after the time by bisection; the rows are in time order
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    if {[lindex $rows $high 0] < $time} {
+        error "time $time is after the record's end"
     }
-    error "time $time is after the record's end"
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] >= $time} {
+            set high $middle
+        } else {
+            set low [expr {$middle + 1}]
+        }
+    }
+    if {$low == 0} {
+        return [lindex $rows 0 $index]
+    }
+    lassign [lindex $rows [expr {$low - 1}]] last_time
+    set last_value [lindex $rows [expr {$low - 1}] $index]
+    set now [lindex $rows $low 0]
+    set share [expr {($time - $last_time) / double($now - $last_time)}]
+    return [expr {$last_value + $share * ([lindex $rows $low $index] - $last_value)}]
+}
+
+# Differential input (vsp - vsn) of a record at each time
+proc linearity::inputs_at {table times} {
+    lmap time $times {expr {[value_at $table vsp $time] - [value_at $table vsn $time]}}
+}
+
+# Delay after the sampling edges at which the record's input best explains the codes: of the
+# delays given, the one whose inputs leave the least squared residual about a fitted line.
+# Returns the delay and that residual's rms in LSB.
+proc linearity::sample_delay {table samples codes delays} {
+    variable lsb
+    if {[llength $samples] < 3 || [llength $samples] != [llength $codes]} {
+        error "a delay fit needs three or more samples and as many codes, got [llength $samples] and [llength $codes]"
+    }
+    if {[llength $delays] == 0} {
+        error "no delays given"
+    }
+    set best {}
+    foreach delay $delays {
+        set inputs [lmap input [inputs_at $table [lmap sample $samples {expr {$sample + $delay}}]] {
+            expr {$input / $lsb}
+        }]
+        set sum 0.0
+        foreach residual [residuals $inputs $codes] {
+            set sum [expr {$sum + $residual ** 2}]
+        }
+        set rms [expr {sqrt($sum / [llength $codes])}]
+        if {$best eq "" || $rms < [lindex $best 1]} {
+            set best [list $delay $rms]
+        }
+    }
+    return $best
 }
 
 # Pair each sampled input with its code: sample k falls on trk's k-th falling edge,
