@@ -17,7 +17,7 @@ vb1 b1 0 0
 vb0 b0 0 0
 vbd bd 0 0
 
-xdut top b8 b7 b6 b5 b4 b3 b2 b1 b0 bd sq_cdac
+xdut top b8 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 sq_cdac
 
 .save i(vtop) i(vb8) i(vb7) i(vb6) i(vb5) i(vb4) i(vb3) i(vb2) i(vb1) i(vb0) i(vbd)
 .tran 5n 1.1u

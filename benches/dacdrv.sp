@@ -33,8 +33,8 @@ xccm1 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=40
 xccm2 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=40
 
 * Arrays and top-plate loads
-xcdacp topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vcm sq_cdac
-xcdacn topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm sq_cdac
+xcdacp topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vcm 0 sq_cdac
+xcdacn topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm 0 sq_cdac
 cloadp topp 0 280f
 cloadn topn 0 280f
 

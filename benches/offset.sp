@@ -32,8 +32,8 @@ xck clk ck avdd 0 sq_clkbuf
 * samplers, arrays with bottom plates on vcm, comparator
 xsp vinp topp trk avdd 0 sq_bootstrap
 xsn vinn topn trk avdd 0 sq_bootstrap
-xap topp vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm sq_cdac
-xan topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm sq_cdac
+xap topp vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sq_cdac
+xan topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sq_cdac
 cwtp topp 0 30f
 cwtn topn 0 30f
 xcmp topp topn ck en outp outn avdd 0 sq_comparator

@@ -42,8 +42,8 @@ iproben 0 topn pwl(0 0 1520n 0 1522n 50u 1580n 50u 1582n -50u 1640n -50u 1642n 0
 * samplers, arrays with every bottom plate on vcm, comparator input and wiring
 xsp vinp topp trk avdd 0 sq_bootstrap
 xsn vinn topn trk avdd 0 sq_bootstrap
-xarrayp topp vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm sq_cdac
-xarrayn topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm sq_cdac
+xarrayp topp vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sq_cdac
+xarrayn topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sq_cdac
 xcomparator topp topn ck en outp outn avdd 0 sq_comparator
 cwirep topp 0 30f
 cwiren topn 0 30f

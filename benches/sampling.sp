@@ -32,8 +32,8 @@ rinn srcn vinn 100
 * Samplers, arrays with every bottom plate on vcm, comparator input and wiring
 xsp vinp topp trk avdd 0 sq_bootstrap
 xsn vinn topn trk avdd 0 sq_bootstrap
-xarrayp topp vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm sq_cdac
-xarrayn topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm sq_cdac
+xarrayp topp vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sq_cdac
+xarrayn topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sq_cdac
 xcomparator topp topn ck en outp outn avdd 0 sq_comparator
 cwirep topp 0 30f
 cwiren topn 0 30f

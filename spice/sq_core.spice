@@ -11,8 +11,8 @@ xsp vinp topp trk avdd avss sq_bootstrap
 xsn vinn topn trk avdd avss sq_bootstrap
 
 * arrays, dummy unit on vcm
-xap topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vcm sq_cdac
-xan topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm sq_cdac
+xap topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vcm avss sq_cdac
+xan topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm avss sq_cdac
 
 * bottom-plate drivers, p side
 xdp8 bp8 rp8 gp8 vref vcm avdd avss sq_dacdrv units=256

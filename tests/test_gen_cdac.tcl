@@ -30,4 +30,12 @@ test gen_cdac-2 {the committed netlist equals the generator's output} -body {
     expr {$fresh eq $committed}
 } -result 1
 
+test gen_cdac-3 {the ports end with the substrate tie avss} -body {
+    exec tclsh [file join $::project tools gen_cdac.tcl] $scratch
+    set channel [open $scratch]
+    set text [read $channel]
+    close $channel
+    regexp -line -inline {^\.subckt sq_cdac .*$} $text
+} -result {{.subckt sq_cdac top b8 b7 b6 b5 b4 b3 b2 b1 b0 bd avss}}
+
 file delete $scratch

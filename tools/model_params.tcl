@@ -151,7 +151,7 @@ proc model_params::capacitance_circuit {header netlist kit_file} {
             append d "vb$side$group b$side$group vcm 0\n"
             lappend bottoms b$side$group
         }
-        append d "xarray_$side cap_$side [join $bottoms { }] sq_cdac\n"
+        append d "xarray_$side cap_$side [join $bottoms { }] 0 sq_cdac\n"
         append d "rsource_$side vcm in_$side 100\n"
         append d "xsampler_$side in_$side cap_$side tie_lo avdd 0 sq_bootstrap\n"
         append d "cwire_$side cap_$side 0 $wire\n"
@@ -188,7 +188,7 @@ proc model_params::sampler_circuit {header netlist kit_file} {
         append d "xben$index en_s 0 0 dvdd dvdd en$index sky130_fd_sc_hd__buf_2\n"
         foreach side {p n} {
             append d "xsampler_$side$index in_$side$index top_$side$index trk$index avdd 0 sq_bootstrap\n"
-            append d "xarray_$side$index top_$side$index [lrepeat 10 vcm] sq_cdac\n"
+            append d "xarray_$side$index top_$side$index [lrepeat 10 vcm] 0 sq_cdac\n"
             append d "cwire_$side$index top_$side$index 0 $wire\n"
         }
         append d "xcomparator$index top_p$index top_n$index tie_hi en$index out_p$index out_n$index avdd 0 sq_comparator\n"

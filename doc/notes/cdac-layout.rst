@@ -102,6 +102,56 @@ The terms that would break the budget if the routing were drawn otherwise are th
 - A met2 lane under a dummy tied to ``top`` picks up about 0.3 fF. Lanes leaving the array
   sideways would give the rest four lanes for each of group 256's, 15 fF or more.
 
+Bottom-plate parasitic budget
+-----------------------------
+
+The first routing ran every group's met2 lane under the plates of other groups. The extracted
+b8 carried 1.33 pF to the other bottom plates (702 fF to b7, 291 fF to b6) and 149 fF to the
+substrate on its 5.54 pF. That coupling drew Vref charge 48 to 67 % over the MCS figure and slowed
+the MSB settling past its budget, so the routing is redrawn to the budget below, set before
+drawing from the same extraction coefficients.
+
+Every parasitic on b8 and on b7 (to the other groups and to the substrate, not to ``top``) must
+stay at or below 8 % of the group's capacitance, which is 443 fF for b8 and 221 fF for b7, or
+1.73 fF a unit for both.
+
+The redrawn routing never runs a group's wire under another group's plate on b8 or b7:
+
+- The array is cut into 32 half-columns of 16 units each (rows 0 to 15 and rows 16 to 31). Every
+  half-column except two holds one group only, and the upper half of column c mirrors the lower
+  half of column 15 - c, so every group stays common-centroid.
+- The units of a half-column are joined by a met2 spine under their own plates, which merges with
+  their own skirts in the row gaps. The lower halves leave through the bottom dummy row and the
+  upper halves through the top dummy row, each spine under its own column's dummy.
+- b8 takes the lower halves of columns 0, 1, 4, 5, 8, 9, 12 and 13, in pairs, to halve the
+  number of column gaps it shares with other groups. b7 takes two pairs, b6 one pair, b5 one
+  half-column, and b4 to b0 share the last one, whose lanes run in met1 under the skirts.
+- Buses below and above the array join the half-columns of each group in met1. The upper buses
+  come down on the left of the array in met2 to the ports at the bottom.
+
+.. table:: Parasitic budget of b8 and b7, estimated before drawing, a unit
+
+   ===========================================  ==============================  ==========
+   Term                                         Estimate                        Allowed
+   ===========================================  ==============================  ==========
+   Plate, skirt and spine to the substrate      0.58 fF (b8), 0.69 fF (b7)      0.75 fF
+   Plate of another group across a column gap   0.25 fF a side, plus 0.08 fF    0.45 fF
+                                                for the skirts, one side a
+                                                unit on average in pairs
+   Exits under the dummy rows, buses, risers    about 25 fF a net in all        0.10 fF
+   Total                                        about 1.3 fF (6 %)              1.73 fF
+   ===========================================  ==============================  ==========
+
+The ratio error of group 256 must not suffer. Every edge row and side column still holds as many
+group-256 units as others, because column 0 and column 15 each hold one half-column of b8. The
+spines cross under the dummy rows, which are on ``top``, so each crossing adds about 0.14 fF to
+its group. b8 has 16 crossings and the rest 24, so the five lanes of the shared half-columns
+cross in met1, whose overlap with met3 is 34.5 aF/um^2 against met2's 86 aF/um^2. The risers and
+buses keep at least 4 um from any metal on ``top``.
+
+The substrate is tied to the new port ``avss`` by a ring of p+ taps around the array, outside the
+met4 headers, so that the ring adds nothing to the top plate's 75.5 fF.
+
 Extracted figures
 -----------------
 
