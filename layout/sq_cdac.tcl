@@ -10,6 +10,7 @@ set columns 16
 set rows 32
 set pitch_x 6.1
 set pitch_y 4.6
+set side_gap 0.0
 
 # Unit frame as the kit's generator draws it, in um about its origin, with the plate widened
 # to the left so that only 0.4 um of each column gap is open under the next column's strap
@@ -26,7 +27,7 @@ set skirt {-3.0 -1.395}
 set link {-3.35 1.14 1.6}
 set skirt_x {-3.27 2.43}
 set exit_y -7.0
-set bus_y -9.0
+set bus_y -8.0
 set bus_pitch 1.5
 set bus_half 0.15
 set riser_x -12.5
@@ -39,9 +40,9 @@ set sizes {256 128 64 32 16 8 4 2 1 1}
 # Lower half-columns, each a list of groups and their unit counts from the array's edge inwards.
 # The upper half of column c mirrors the lower half of column 15 - c, with b0 turned into bd.
 set halves {
-    {b8 16} {b8 16} {b7 16} {b7 16} {b7 16} {b7 8 b6 8} {b8 16} {b8 16}
-    {b8 16} {b8 16} {b6 16} {b5 12 b6 4} {b8 16} {b8 16}
-    {b4 7 b5 2 b3 3 b2 2 b1 1 b0 1} {b6 4 b5 2 b4 1 b3 1 b7 8}
+    {b8 16} {b8 16} {b6 16} {b5 12 b6 4} {b8 16} {b8 16} {b4 7 b5 2 b3 3 b2 2 b1 1 b0 1}
+    {b8 16} {b8 16} {b8 16} {b8 16} {b7 8 b6 8} {b7 16} {b7 16} {b7 16}
+    {b6 4 b5 2 b4 1 b3 1 b7 8}
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -184,6 +185,19 @@ dict for {cell net} $placement {
     skirt $x $y [side $r] [expr {$k > 0 && [single $wiring $c $half]}]
 }
 
+# Set the side dummy columns apart, so that the side columns' plates couple less to them than
+# a unit does to its neighbour. Every group then loses little by holding few side units.
+proc dummy_x {c} {
+    global columns pitch_x side_gap
+    if {$c < 0} {
+        return [expr {$c * $pitch_x - $side_gap}]
+    }
+    if {$c >= $columns} {
+        return [expr {$c * $pitch_x + $side_gap}]
+    }
+    return [expr {$c * $pitch_x}]
+}
+
 # Draw the dummy ring without its corners, which shield no unit and only add to the top plate
 set ring {}
 for {set c -1} {$c <= $columns} {incr c} {
@@ -197,7 +211,7 @@ foreach cell $ring {
     if {$c in [list -1 $columns] && $r in [list -1 $rows]} {
         continue
     }
-    unit [expr {$c * $pitch_x}] [expr {$r * $pitch_y}]
+    unit [dummy_x $c] [expr {$r * $pitch_y}]
 }
 puts "sq_cdac: [expr {[llength $ring] - 4}] dummy units"
 
@@ -211,11 +225,11 @@ for {set c 0} {$c < $columns} {incr c} {
 
 # Tie both plates of the dummies to the top plate
 foreach c [list -1 $columns] {
-    set x [expr {$c * $pitch_x}]
+    set x [dummy_x $c]
     rect metal4 [expr {$x + [lindex $capm_metal 0]}] $low [expr {$x + [lindex $stub 1]}] $high
 }
-set left [expr {-$pitch_x + [lindex $capm_metal 0]}]
-set right [expr {$columns * $pitch_x + [lindex $stub 1]}]
+set left [expr {[dummy_x -1] + [lindex $capm_metal 0]}]
+set right [expr {[dummy_x $columns] + [lindex $stub 1]}]
 rect metal4 $left [expr {$high - 2 * [lindex $stub 2]}] $right $high
 rect metal4 $left $low $right [expr {$low + 2 * [lindex $stub 2]}]
 
