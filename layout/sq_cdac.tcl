@@ -23,7 +23,7 @@ set spine_half 0.15
 set lane_half 0.15
 set lane_x {0.5 -0.1 -0.7 -1.3 -1.9 -2.5}
 set via_x 1.14
-set skirt {-3.0 -1.395}
+set skirt {-3.0 -1.2}
 set link {-3.35 1.14 1.6}
 set skirt_x {-3.27 2.43}
 set exit_y -7.0
@@ -52,8 +52,23 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Draw a row of vias with both metals 0.06 um past the contacts on every side, for the
+# enclosure rules
+proc vias {type xs y half} {
+    set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3}} $type]
+    set outer [expr {$half + 0.06}]
+    set xs [lsort -real $xs]
+    foreach metal $metals {
+        rect $metal [expr {[lindex $xs 0] - $outer}] [expr {$y - $outer}] \
+            [expr {[lindex $xs end] + $outer}] [expr {$y + $outer}]
+    }
+    foreach x $xs {
+        rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
 proc via {type x y half} {
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    vias $type [list $x] $y $half
 }
 
 # Fill each half-column from the edge and mirror it about the array's centre
@@ -156,11 +171,13 @@ proc skirt {x y side linked} {
     }
     rect metal2 [expr {$x + [lindex $skirt_x 0]}] [expr {$y + $side * $far}] \
         [expr {$x + [lindex $skirt_x 1]}] [expr {$y + $side * [lindex $skirt 1]}]
+    set columns {}
     foreach column [lrange $link 1 end] {
-        via via2 [expr {$x + $column}] [expr {$y + $side * ([lindex $skirt 1] - 0.14)}] 0.14
-        if {$linked} {
-            via via2 [expr {$x + $column}] [expr {$y + $side * ($far + 0.2)}] 0.14
-        }
+        lappend columns [expr {$x + $column}]
+    }
+    vias via2 $columns [expr {$y + $side * ([lindex $skirt 1] - 0.25)}] 0.14
+    if {$linked} {
+        vias via2 $columns [expr {$y + $side * ($far + 0.2)}] 0.14
     }
 }
 
