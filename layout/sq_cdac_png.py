@@ -6,8 +6,8 @@ import klayout.lay as lay
 
 # GDS layer, fill colour, frame colour and stipple; KLayout paints the last one on top
 LAYERS = [
-    ("68/20", 0xD62728, 0xD62728, 0),  # met1 trunks
-    ("69/20", 0x2CA02C, 0x2CA02C, 0),  # met2 lanes and skirts
+    ("68/20", 0xD62728, 0xD62728, 0),  # met1 lanes, buses and tap ring
+    ("69/20", 0x2CA02C, 0x2CA02C, 0),  # met2 skirts, spines and risers
     ("70/20", 0xC8C8C8, 0xA0A0A0, 0),  # met3 bottom plates
     ("89/44", 0x505050, 0x505050, 0),  # capm top plates
     ("71/20", 0x1F77B4, 0x1F77B4, 5),  # met4 straps and headers

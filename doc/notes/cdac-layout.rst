@@ -12,31 +12,51 @@ doc/sq_cdac.png from the GDS.
 
 .. table:: Ports
 
-   ==========  =====  ===============================================================
+   ==========  =====  ===================================================================
    Port        Layer  Function
-   ==========  =====  ===============================================================
+   ==========  =====  ===================================================================
    top         met4   Top plates of all units, to the sampler and comparator
-   b8 ... b0   met1   Bottom plates of groups 256 ... 1, to their drivers
-   bd          met1   Bottom plate of the single unit tied to vcm outside the array
-   ==========  =====  ===============================================================
+   b8 ... b0   met2   Bottom plates of groups 256 ... 1, to their drivers
+   bd          met2   Bottom plate of the single unit tied to vcm outside the array
+   avss        met1   Substrate, through the ring of p+ taps around the array
+   ==========  =====  ===================================================================
+
+The schematic (tools/gen_cdac.tcl) has the same port order,
+``top b8 b7 b6 b5 b4 b3 b2 b1 b0 bd avss``. No schematic device reaches ``avss``, but the
+extracted plates and buses couple to it, so every instance must tie it to the analog ground.
 
 The 512 units sit on a grid of 16 columns and 32 rows, 6.1 um by 4.6 um a unit. A ring of 96
-dummy units surrounds it, with four cells of the bottom dummy row left open where the buses
-leave. The cell is 109.4 x 155.9 um including the bus ends below the ring (17,055 um^2).
+dummy units surrounds it, without its four corners. The bottom-plate ports are labelled on the
+left below the array, and the cell measures 146.4 x 209.3 um including the tap ring
+(30,644 um^2).
 
 Placement
 ---------
 
-Every group is placed as mirror pairs about the array's centre, so each group's centroid is the
-array's centre, except the single units on b0 and bd, which take the two cells next to it.
+The array is cut into 32 half-columns of 16 units: rows 0 to 15 and rows 16 to 31 of each
+column. The upper half of column c is the lower half of column 15 - c turned about the array's
+centre, with b0 becoming bd, so every group is common-centroid. Most half-columns hold one group
+only, which lets their units be joined without any wire under another group's plate.
 
-- Group 256 takes the black squares of a checkerboard, half of every row and every column.
-- The white squares of each lower row are taken by 128, 64, 128, 32, X, 128, 64, 128, rotated
-  by three cells from row to row, and the mirror row repeats it point for point.
-- X is 16 in eight row pairs, 8 in four, 4 in two and 2 in one. The row pair next to the centre
-  holds b0 in its lower row and bd in its upper row.
+.. table:: Lower half-columns, groups and unit counts from the bottom row upwards
 
-Each row therefore carries five groups, which limits the buses under it to five lanes.
+   ========================  ==============================================
+   Columns                   Content
+   ========================  ==============================================
+   0, 1, 4, 5, 7, 8, 9, 10   b8
+   12, 13, 14                b7
+   2                         b6
+   11                        b7 8, b6 8
+   3                         b5 12, b6 4
+   6                         b4 7, b5 2, b3 3, b2 2, b1 1, b0 1
+   15                        b6 4, b5 2, b4 1, b3 1, b7 8
+   ========================  ==============================================
+
+The edge units see the dummies, which are on ``top``, so every group holds its share of them.
+Columns 0 and 15 each hold one half-column of b8 and one of column 15's mix, which gives the
+side columns 32 units of b8, 16 of b7, 8 of b6 and 4 of b5. The bottom and top rows hold 8
+units of b8, 4 of b7, 2 of b6, 1 of b5 and 1 of b4. b7 is placed next to column 15, whose
+b7 units lie at the top of the half-column, so that b7 shares few column gaps with other groups.
 
 Routing
 -------
@@ -46,61 +66,61 @@ Top plate
    join met4 headers over the top and bottom dummy rows. No top-plate metal is drawn over the
    gaps between columns.
 
-Bottom plates
-   Each unit's plate drops through via2 to a met2 lane of its group. The five lanes of a row lie
-   wholly under that row's plates. They meet ten met1 trunks, one a group, which run under the
-   plates of column 7 and leave the array through the opening in the bottom dummy row, where
-   the ports are labelled.
+One-group half-columns
+   Each unit carries a met2 skirt on its own plate that covers the row gap on its far side from
+   the array's centre. In a half-column of one group the skirt reaches 0.35 um on under the next
+   unit out and joins its plate through two via2, so the units are chained plate to plate. The
+   unit next to the dummy row leaves on a met2 spine that passes under its column's dummy.
+
+Mixed half-columns
+   Each group has a met1 lane under the plates. A unit reaches its lane through via2 at x =
+   1.14 um, clear of the capm, a short met2 pad and via1. The largest group's lane takes the far
+   slot from the others to keep its neighbours away. The lanes pass under the dummy in met1,
+   whose overlap with met3 is less than half of met2's.
+
+Buses and ports
+   Below the bottom dummy row and above the top one, every lane drops in met2 to a met1 bus of
+   its group. The buses are 1.5 um apart, with empty slots on each side of b7. Each upper bus
+   comes down the left side on a met2 riser to its lower bus, where the port is labelled.
 
 Shields
    Each plate is widened over the column gap on its left, so that only 0.4 um of every column
-   gap is open, the least met3 spacing next to a plate wider than 3 um. Each unit also carries a
-   met2 skirt on its own plate that covers the row gap on its far side from the array's centre.
-   The upper half is wired as the mirror image of the lower half, so the rows next to both
-   dummy rows have their outer gaps covered by their own skirts. Only the gap between the two
-   centre rows is left open.
+   gap is open under the next column's strap. Without it, the strap's fringe reaches the
+   substrate through the gap and the top plate's parasitic rises by about 9 fF. The skirts
+   cover the row gaps for the same reason. Only the gap between the two centre rows is open.
 
 Dummies
    Both plates of every dummy are tied to ``top`` by the straps and headers, and LVS drops them
-   as shorted devices. Dummies carry no skirt, because a skirt on ``top`` beside a lane would
-   couple to it.
+   as shorted devices. The corner dummies are left out because they shield no unit.
+
+Substrate tie
+   A ring of p+ taps (psd, licon and li) runs 8 um outside everything else, strapped to a met1
+   ring through mcon. It sits outside the 8 um reach of Magic's fringe calculation from any
+   metal on ``top``, so it adds nothing to the top plate's parasitic.
 
 Coupling budget
 ---------------
 
 The row that judges the array is the systematic ratio error of group 256 against the rest,
 (C(b8) - [C(b7..b0) + C(bd)]) / (C_array / 512), which must stay within 0.1 LSB. One LSB is one
-unit, so group 256 may see at most 2 fF of unbalanced coupling onto the top plate in total,
-about 0.008 fF a unit. Coupling that every unit sees alike cancels, because both sides of the
-comparison hold 256 units. Only coupling that differs between units counts.
+unit, so group 256 may see at most 2 fF of unbalanced coupling onto the top plate in total.
+Coupling that every unit sees alike cancels, because both sides of the comparison hold 256
+units. Only coupling that differs between units counts.
 
-The budget below was set before drawing, from the coefficients of the kit's Magic extraction
-deck (for example met3 sidewall 74 aF/um at 0.4 um offset, met2 to met4 20.3 aF/um^2, met1
-fringe to met4 of 5 to 7 aF/um at 1 to 2 um). Tying the dummies to ``top`` rather than to
-``bd`` is the first choice it makes: dummies on ``bd`` would couple about 0.14 fF a row to the
-edge units' top-plate metal, all of it on the rest's side, about 4 fF for one dummy column.
+.. table:: Coupling onto the top plate that differs between units
 
-.. table:: Coupling onto the top plate that differs between units, estimated before drawing
+   ====================================  ============================================
+   Term                                  Why it stays small
+   ====================================  ============================================
+   Edge units' plates to dummy plates    Every edge row and side column holds 50 %
+                                         of b8, and the other groups in proportion
+   Spines and lanes under the dummies    b8 has 16 crossings in met2, the rest 8 in
+                                         met2 and 30 in met1, which couple less
+   Skirts and links under the straps     Every unit has a skirt
+   Buses and risers                      Buses 1.55 um or more below the dummy plates
+   ====================================  ============================================
 
-   ====================================  ===============  ============================  ==========
-   Term                                  Size             Why it balances               Unbalance
-   ====================================  ===============  ============================  ==========
-   Edge units' plates to dummy plates    0.16 fF a side,  Checkerboard: every edge row   0
-   (dummies on ``top``)                  0.22 fF on top   and column holds as many
-                                         and bottom rows  group-256 units as others
-   Opening in the bottom dummy row       -0.22 fF a cell  As many cells of each kind     0
-   Lanes (met2) in the column gaps       0                No top metal over a gap        0
-   Trunks (met1) crossing row gaps       0                Skirts cover the row gaps      0
-   Skirt to the strap above it           64 aF a unit     Every unit has one             0
-   b0 and bd cells                       as any unit      Both are interior cells        0
-   ====================================  ===============  ============================  ==========
-
-The terms that would break the budget if the routing were drawn otherwise are these:
-
-- A met1 trunk crossing the 32 row gaps next to an unshielded strap picks up about 0.15 to
-  0.3 fF. Ten trunks give group 256 one share and the rest nine, so 1.2 to 2.5 fF of unbalance.
-- A met2 lane under a dummy tied to ``top`` picks up about 0.3 fF. Lanes leaving the array
-  sideways would give the rest four lanes for each of group 256's, 15 fF or more.
+The extracted unbalance is +0.07 fF, against -0.78 fF for the earlier routing.
 
 Bottom-plate parasitic budget
 -----------------------------
@@ -152,113 +172,96 @@ buses keep at least 4 um from any metal on ``top``.
 The substrate is tied to the new port ``avss`` by a ring of p+ taps around the array, outside the
 met4 headers, so that the ring adds nothing to the top plate's 75.5 fF.
 
+The drawn array differs from this plan in its placement and in the spines, which gave way to
+linked skirts. The steps are listed below under the figures.
+
 Extracted figures
 -----------------
 
 The figures below come from the extracted layout (Magic, capacitance only), printed by the
-``cdac_caps`` bench of signoff/sq_cdac.toml in ``signoff run signoff/sq_cdac.toml -j 2`` on
-2026-12-25. The bench ramps the top plate at 1 V/us and reads each bottom plate's current.
+``cdac_caps`` bench in ``signoff run signoff/sq_cdac.toml -j 1`` on 2026-12-25, which ended
+SIGNOFF PASS. The bench first ramps the top plate at 1 V/us and reads each bottom plate's
+current. It then ramps b8 and b7 in turn at the same slope with every other net held, and takes
+each plate's charge less the part that reaches ``top`` as its parasitic.
 
 .. table:: Group capacitance to the top plate, tt
 
    =====  =====  ==========  =============  ================
    Port   Units  C (fF)      C / C_unit     Error (LSB)
    =====  =====  ==========  =============  ================
-   b8     256    5536.93     255.982        -0.018
-   b7     128    2768.67     128.000        0.000
-   b6     64     1384.08     63.988         -0.012
-   b5     32     690.74      31.934         -0.066
-   b4     16     348.01      16.089         +0.089
-   b3     8      172.24      7.963          -0.037
-   b2     4      87.86       4.062          +0.062
-   b1     2      43.05       1.990          -0.010
-   b0     1      21.54       0.996          -0.004
-   bd     1      21.53       0.995          -0.005
+   b8     256    5547.25     256.002        +0.002
+   b7     128    2773.40     127.991        -0.009
+   b6     64     1386.53     63.988         -0.012
+   b5     32     693.19      31.990         -0.010
+   b4     16     347.45      16.035         +0.035
+   b3     8      173.75      8.019          +0.019
+   b2     4      86.27       3.981          -0.019
+   b1     2      43.23       1.995          -0.005
+   b0     1      21.68       1.001          +0.001
+   bd     1      21.68       1.001          +0.001
    =====  =====  ==========  =============  ================
 
-C_unit is C_array / 512 = 21.63 fF at tt, of which the kit's MIM model gives 20.28 fF and the
-wiring about 1.7 fF. The single groups' errors come from edge units, which see the dummies and
-carry 0.44 fF (side columns) to 0.91 fF (top and bottom rows) more than an interior unit.
+.. table:: Rows of signoff/sq_cdac.toml and the top plate's own parasitic
 
-.. table:: Ratio error of group 256 against the rest, and the top plate's own parasitic
-
-   =======  =============  ===============  ===================  =========================
-   Corner   C_array (fF)   C(b8) - rest     Ratio error (LSB)    Top-plate parasitic (fF)
-   =======  =============  ===============  ===================  =========================
-   tt       11074.6        -0.78 fF         -0.036               75.5
-   ss_cold  12936.8        -0.78 fF         -0.031               75.5
-   ff_hot   9419.8         -0.78 fF         -0.042               75.5
-   =======  =============  ===============  ===================  =========================
+   =======  =============  ===================  =============  =============  ============
+   Corner   C_array (fF)   Ratio error (LSB)    b8 parasitic   b7 parasitic   Top plate
+   =======  =============  ===================  =============  =============  ============
+   tt       11094.4        0.0034               5.29 %         6.47 %         75.28 fF
+   ss_cold  12956.5        0.0029               4.53 %         5.54 %         75.28 fF
+   ff_hot   9439.5         0.0040               6.22 %         7.60 %         75.28 fF
+   =======  =============  ===================  =============  =============  ============
 
 The wiring's capacitances do not change with the corner, only the MIM model does, so the
-unbalance is the same 0.78 fF everywhere and the error in LSB is largest where the unit is
-smallest.
+parasitic is 293.4 fF on b8 and 179.4 fF on b7 everywhere and the percentage is largest at
+ff_hot, where the groups are smallest. The row ``cdac_bottom_parasitic`` (at most 8 %, worse of
+b8 and b7) holds it. On a copy with the previous routing and a tap ring added, the same bench
+gave 1479.5 fF on b8 and 1065.8 fF on b7 at tt, 38.5 %, and the row failed.
 
-Comparison with the budget
---------------------------
+Of b8's 293.4 fF, 191.6 fF is to the substrate and 101.8 fF to other groups (53 fF of it to
+b7). Of b7's 179.4 fF, 118.5 fF is to the substrate. About 40 fF of each is the group's buses,
+drops and riser, whose fringe to the substrate is about 80 aF per um of wire.
 
-A labelled copy of the array, with each unit's plate a net of its own and no buses, splits the
-extracted unbalance into its parts.
+How the budget was met
+----------------------
 
-.. table:: Unbalance by term, extracted
+Each step below was extracted with ``signoff extract signoff/sq_cdac.toml sq_cdac`` and summed
+from build/extracted/sq_cdac.spice (parasitic on the plate to other groups and to ``avss``).
 
-   =====================================  ==============
-   Term                                   C(b8) - rest
-   =====================================  ==============
-   Units, dummies and straps, no buses    -0.03 fF
-   Lanes in the 0.4 um column gaps        -0.37 fF
-   Lanes next to the open centre gap      -0.30 fF
-   Trunks and the rest                    -0.07 fF
-   Total                                  -0.78 fF
-   =====================================  ==============
-
-The edge terms balance as planned. The lanes do not reach zero as estimated, because Magic
-counts the fringe of the top-plate metal through the open part of each column gap, and group
-256 crosses fewer gaps with its one lane than the rest does with four. The total is 39 % of the
-2 fF budget.
-
-What the first drawing missed
------------------------------
-
-The first drawing had the trunks in the gap between columns 7 and 8, plates of the generator's
-width with 1.2 um column gaps, skirts on the dummies, and every skirt below its unit. It
-extracted to -7.4 fF (-0.34 LSB). Each fix below was extracted in turn with ``signoff extract``.
-
-.. list-table:: Fixes after the first extraction
+.. list-table:: Steps of the redrawn routing
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 58 14 14 14
 
-   * - Cause and fix
-     - C(b8) - rest
-     - Gain
-   * - First drawing
-     - -7.41 fF
-     -
-   * - Trunks in an open column gap saw the straps along their whole length. They were moved
-       under the plates of column 7.
-     - -6.34 fF
-     - 1.07 fF
-   * - The top dummy row's skirts, on ``top``, ran 0.155 um from the highest row's X lane
-       (met2 sidewall). The dummies lost their skirts.
-     - -2.26 fF
-     - 4.08 fF
-   * - Lanes took the straps' fringe across 1.2 um column gaps. The plates were widened to
-       leave 0.4 um.
-     - -1.15 fF
-     - 1.11 fF
-   * - The highest row's outer gap was open to the top header. The upper half was mirrored so
-       that its skirts face outwards.
-     - -0.78 fF
-     - 0.37 fF
+   * - Change
+     - b8 (fF)
+     - b7 (fF)
+     - Top (fF)
+   * - Half-columns with a met2 spine under every one-group half-column
+     - 378.3
+     - 272.4
+     - 77.4
+   * - Skirts chained plate to plate instead of the spines, plates at the generator's width
+     - 259.2
+     - 206.0
+     - 86.1
+   * - Plates widened again, corner dummies left out, b7 in one block, buses 2 um apart
+     - 292.8
+     - 207.0
+     - 75.1
+   * - Largest group's lane in the far slot, empty bus slots beside b7
+     - 293.0
+     - 202.0
+     - 75.4
+   * - b7 next to column 15, buses 1.55 um below the dummy plates, via enclosures
+     - 293.4
+     - 179.4
+     - 75.3
 
-Side effects
-------------
+Two other steps were extracted and dropped. Narrowing the skirts to the strap's width took b7
+to 190.9 fF but raised the top plate to 81.9 fF. Leaving b7 out of the mixed half-columns took
+it to 148.6 fF, but b7 then held none of the side units and came out 0.43 LSB low at ff_hot.
+Setting the side dummies 0.84 um further out halved that error and raised the top plate to
+78.3 fF.
 
-The buses run under other groups' plates, so the bottom plates couple to one another: b8 has
-1.33 pF to the other bottom plates and 0.15 pF to the substrate. The drivers see this load, and
-the MSB group's time constant in the ``dacdrv`` bench rises from 2.14 ns with the schematic to
-2.51 ns with the extracted array (tt).
+Vref charge
+-----------
 
-The top plate's own parasitic is 75.5 fF, mostly the dummies' plates to the substrate. The
-architecture allowed 30 fF of top-plate wiring. With the comparator's 215 fF and the sampler's
-30 fF, alpha is about 2.9 % before any routing outside the array.
