@@ -10,7 +10,6 @@ set columns 16
 set rows 32
 set pitch_x 6.1
 set pitch_y 4.6
-set side_gap 0.0
 
 # Unit frame as the kit's generator draws it, in um about its origin, with the plate widened
 # to the left so that only 0.4 um of each column gap is open under the next column's strap
@@ -202,19 +201,6 @@ dict for {cell net} $placement {
     skirt $x $y [side $r] [expr {$k > 0 && [single $wiring $c $half]}]
 }
 
-# Set the side dummy columns apart, so that the side columns' plates couple less to them than
-# a unit does to its neighbour. Every group then loses little by holding few side units.
-proc dummy_x {c} {
-    global columns pitch_x side_gap
-    if {$c < 0} {
-        return [expr {$c * $pitch_x - $side_gap}]
-    }
-    if {$c >= $columns} {
-        return [expr {$c * $pitch_x + $side_gap}]
-    }
-    return [expr {$c * $pitch_x}]
-}
-
 # Draw the dummy ring without its corners, which shield no unit and only add to the top plate
 set ring {}
 for {set c -1} {$c <= $columns} {incr c} {
@@ -228,7 +214,7 @@ foreach cell $ring {
     if {$c in [list -1 $columns] && $r in [list -1 $rows]} {
         continue
     }
-    unit [dummy_x $c] [expr {$r * $pitch_y}]
+    unit [expr {$c * $pitch_x}] [expr {$r * $pitch_y}]
 }
 puts "sq_cdac: [expr {[llength $ring] - 4}] dummy units"
 
@@ -242,11 +228,11 @@ for {set c 0} {$c < $columns} {incr c} {
 
 # Tie both plates of the dummies to the top plate
 foreach c [list -1 $columns] {
-    set x [dummy_x $c]
+    set x [expr {$c * $pitch_x}]
     rect metal4 [expr {$x + [lindex $capm_metal 0]}] $low [expr {$x + [lindex $stub 1]}] $high
 }
-set left [expr {[dummy_x -1] + [lindex $capm_metal 0]}]
-set right [expr {[dummy_x $columns] + [lindex $stub 1]}]
+set left [expr {-$pitch_x + [lindex $capm_metal 0]}]
+set right [expr {$columns * $pitch_x + [lindex $stub 1]}]
 rect metal4 $left [expr {$high - 2 * [lindex $stub 2]}] $right $high
 rect metal4 $left $low $right [expr {$low + 2 * [lindex $stub 2]}]
 
@@ -260,7 +246,7 @@ proc riser_x {net} {
     return [expr {$riser_x - [dict get $slot $net] * $bus_pitch}]
 }
 
-# Order groups from the smallest, whose lane takes the far slot from the others
+# Order groups from the smallest up, so that the largest takes the lane slot far from the others
 proc by_weight {a b} {
     global nets
     return [expr {[lsearch $nets $b] - [lsearch $nets $a]}]
