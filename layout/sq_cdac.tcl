@@ -303,6 +303,28 @@ foreach half {lower upper} {
     }
 }
 
+# Bridge the centre gap in each column of one group from end to end, which joins that group's
+# upper and lower halves inside the array and spares it a riser
+set through {}
+for {set c 0} {$c < $columns} {incr c} {
+    set net [dict get $wiring [list $c 0]]
+    if {![single $wiring $c lower] || ![single $wiring $c upper] || [dict get $wiring [list $c [expr {$rows - 1}]]] ne $net} {
+        continue
+    }
+    set x [expr {$c * $pitch_x}]
+    set below [expr {($rows / 2 - 1) * $pitch_y}]
+    set above [expr {$below + $pitch_y}]
+    rect metal2 [expr {$x + [lindex $skirt_x 0]}] [expr {$below - [lindex $skirt 1]}] \
+        [expr {$x + [lindex $skirt_x 1]}] [expr {$above + [lindex $skirt 1]}]
+    set columns_x {}
+    foreach column [lrange $link 1 end] {
+        lappend columns_x [expr {$x + $column}]
+    }
+    vias via2 $columns_x [expr {$below - [lindex $skirt 1] + 0.25}] 0.14
+    vias via2 $columns_x [expr {$above + [lindex $skirt 1] - 0.25}] 0.14
+    lappend through $net
+}
+
 # Drop every lane below its dummy row to its bus
 set span [dict create]
 dict for {net ends} $drops {
@@ -315,11 +337,14 @@ dict for {net ends} $drops {
     }
 }
 
-# Run each bus out to its riser on the left
+# Run each bus out to its riser on the left, except an upper bus already joined inside the array
 dict for {key xs} $span {
     lassign $key net half
     set y [fold $half [bus_y $net]]
-    set xs [lsort -real [concat $xs [riser_x $net]]]
+    if {$half eq "lower" || $net ni $through} {
+        lappend xs [riser_x $net]
+    }
+    set xs [lsort -real $xs]
     rect metal1 [expr {[lindex $xs 0] - 0.15}] [expr {$y - $bus_half}] [expr {[lindex $xs end] + 0.15}] [expr {$y + $bus_half}]
 }
 
@@ -332,7 +357,7 @@ foreach net $nets {
     if {[dict exists $span [list $net lower]]} {
         via via1 $x $y 0.13
     }
-    if {[dict exists $span [list $net upper]]} {
+    if {[dict exists $span [list $net upper]] && $net ni $through} {
         set top [fold upper $y]
         via via1 $x $top 0.13
     }
