@@ -71,6 +71,8 @@ One-group half-columns
    the array's centre. In a half-column of one group the skirt reaches 0.35 um on under the next
    unit out and joins its plate through two via2, so the units are chained plate to plate. The
    unit next to the dummy row leaves on a met2 spine that passes under its column's dummy.
+   Columns 5, 7, 8 and 10 hold b8 from end to end, and a met2 bridge with via2 at both ends
+   joins their two centre units across the centre gap.
 
 Mixed half-columns
    Each group has a met1 lane under the plates. A unit reaches its lane through via2 at x =
@@ -81,13 +83,15 @@ Mixed half-columns
 Buses and ports
    Below the bottom dummy row and above the top one, every lane drops in met2 to a met1 bus of
    its group. The buses are 1.5 um apart, with empty slots on each side of b7. Each upper bus
-   comes down the left side on a met2 riser to its lower bus, where the port is labelled.
+   except b8's comes down the left side on a met2 riser to its lower bus, where the port is
+   labelled. b8's halves are joined by the centre bridges instead.
 
 Shields
    Each plate is widened over the column gap on its left, so that only 0.4 um of every column
    gap is open under the next column's strap. Without it, the strap's fringe reaches the
    substrate through the gap and the top plate's parasitic rises by about 9 fF. The skirts
-   cover the row gaps for the same reason. Only the gap between the two centre rows is open.
+   cover the row gaps for the same reason. The gap between the two centre rows is open except at
+   the bridges.
 
 Dummies
    Both plates of every dummy are tied to ``top`` by the straps and headers, and LVS drops them
@@ -118,9 +122,11 @@ units. Only coupling that differs between units counts.
                                          met2 and 30 in met1, which couple less
    Skirts and links under the straps     Every unit has a skirt
    Buses and risers                      Buses 1.55 um or more below the dummy plates
+   Centre bridges                        Not balanced: only b8 has them
    ====================================  ============================================
 
-The extracted unbalance is +0.07 fF, against -0.78 fF for the earlier routing.
+The extracted unbalance is -0.77 fF, as for the earlier routing (-0.78 fF). Most of it comes
+from the centre bridges, which only b8 has.
 
 Bottom-plate parasitic budget
 -----------------------------
@@ -189,8 +195,8 @@ each plate's charge less the part that reaches ``top`` as its parasitic.
    =====  =====  ==========  =============  ================
    Port   Units  C (fF)      C / C_unit     Error (LSB)
    =====  =====  ==========  =============  ================
-   b8     256    5547.25     256.002        +0.002
-   b7     128    2773.40     127.991        -0.009
+   b8     256    5546.56     255.982        -0.018
+   b7     128    2773.55     128.003        +0.003
    b6     64     1386.53     63.988         -0.012
    b5     32     693.19      31.990         -0.010
    b4     16     347.45      16.035         +0.035
@@ -206,20 +212,20 @@ each plate's charge less the part that reaches ``top`` as its parasitic.
    =======  =============  ===================  =============  =============  ============
    Corner   C_array (fF)   Ratio error (LSB)    b8 parasitic   b7 parasitic   Top plate
    =======  =============  ===================  =============  =============  ============
-   tt       11094.4        0.0034               5.29 %         6.47 %         75.28 fF
-   ss_cold  12956.5        0.0029               4.53 %         5.54 %         75.28 fF
-   ff_hot   9439.5         0.0040               6.22 %         7.60 %         75.28 fF
+   tt       11093.9        0.035                5.00 %         6.47 %         75.41 fF
+   ss_cold  12956.0        0.030                4.28 %         5.54 %         75.41 fF
+   ff_hot   9439.0         0.042                5.88 %         7.61 %         75.41 fF
    =======  =============  ===================  =============  =============  ============
 
 The wiring's capacitances do not change with the corner, only the MIM model does, so the
-parasitic is 293.4 fF on b8 and 179.4 fF on b7 everywhere and the percentage is largest at
+parasitic is 277.4 fF on b8 and 179.6 fF on b7 everywhere and the percentage is largest at
 ff_hot, where the groups are smallest. The row ``cdac_bottom_parasitic`` (at most 8 %, worse of
 b8 and b7) holds it. On a copy with the previous routing and a tap ring added, the same bench
 gave 1479.5 fF on b8 and 1065.8 fF on b7 at tt, 38.5 %, and the row failed.
 
-Of b8's 293.4 fF, 191.6 fF is to the substrate and 101.8 fF to other groups (53 fF of it to
-b7). Of b7's 179.4 fF, 118.5 fF is to the substrate. About 40 fF of each is the group's buses,
-drops and riser, whose fringe to the substrate is about 80 aF per um of wire.
+Of b8's 277.4 fF, 179.6 fF is to the substrate and 97.8 fF to other groups. Of b7's 179.6 fF,
+122.2 fF is to the substrate. About 40 fF of b7's is its buses, drops and riser, whose fringe
+to the substrate is about 80 aF per um of wire.
 
 How the budget was met
 ----------------------
@@ -255,6 +261,10 @@ from build/extracted/sq_cdac.spice (parasitic on the plate to other groups and t
      - 293.4
      - 179.4
      - 75.3
+   * - Centre gap bridged in the four columns of b8 from end to end, b8's riser left out
+     - 277.4
+     - 179.6
+     - 75.4
 
 Two other steps were extracted and dropped. Narrowing the skirts to the strap's width took b7
 to 190.9 fF but raised the top plate to 81.9 fF. Leaving b7 out of the mixed half-columns took
@@ -265,3 +275,44 @@ Setting the side dummies 0.84 um further out halved that error and raised the to
 Vref charge
 -----------
 
+The stretch row ``vref_charge`` compares the Vref charge of the ``conversion`` bench (whole
+circuit, transistors, extracted array) with the MCS calculation for the codes converted, and
+must come within 20 % at every corner. The first routing gave 48.1 to 66.9 %. Each attempt
+below is a ``signoff sim signoff/squall.toml conversion --corner C`` run of 2026-12-25.
+
+.. list-table:: Attempts on the Vref charge
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Array
+     - tt
+     - ff_hot
+     - ss_cold
+   * - 1. Half-columns with linked skirts, b8 293.0 fF and b7 202.0 fF
+     - 20.07 %
+     - not run
+     - not run
+   * - 2. b7 next to column 15, b8 293.4 fF and b7 179.4 fF
+     - 20.10 %
+     - timed out
+     - not run
+   * - 3. Centre bridges for b8, b8 277.4 fF and b7 179.6 fF
+     - 19.88 %
+     - ATTEMPT3_FF
+     - ATTEMPT3_SS
+
+With the schematic array, which has no parasitic at all, the same bench gives 2.87 % at tt
+(``--schematic``). Nearly all of the rest is therefore the array's bottom-plate parasitic, and
+not only that of b8 and b7. The substrate takes 550 fF of the ten bottom plates together, and
+the small groups couple 60 to 120 fF each to the others through the lanes of the mixed
+half-columns. The MCS calculation counts neither. Halving b7's coupling moved the figure by
+less than 0.1 %, so a further gain must come from the substrate share of every plate, most of
+which is the plates and skirts themselves (about 0.57 fF a unit).
+
+Driver settling
+---------------
+
+The ``dacdrv`` bench steps the MSB group with the extracted array. At ss_cold its time constant
+is 3.34 ns and the residue 0.051 LSB (row ``dacdrv_residue``, at most 0.25 LSB), against
+3.84 ns with the first routing and the 3.6 ns budget (``signoff sim signoff/squall.toml dacdrv
+--corner ss_cold``, 2026-12-25, array of attempt 3).
