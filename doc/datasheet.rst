@@ -177,7 +177,7 @@ the comparator's noise estimate:
 .. image:: sq_spectrum.png
    :alt: Output spectrum of the model
 
-The drawn DAC array, one side, 109 × 156 µm with its ring of dummies:
+The drawn DAC array, one side, 146 × 209 µm with its ring of dummies and its substrate taps:
 
 .. image:: sq_cdac.png
    :alt: Drawn DAC array

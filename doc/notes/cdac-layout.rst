@@ -121,12 +121,12 @@ units. Only coupling that differs between units counts.
    Spines and lanes under the dummies    b8 has 16 crossings in met2, the rest 8 in
                                          met2 and 30 in met1, which couple less
    Skirts and links under the straps     Every unit has a skirt
-   Buses and risers                      Buses 1.55 um or more below the dummy plates
-   Centre bridges                        Not balanced: only b8 has them
+   Buses and risers                      Buses 1.55 um or more from the dummy plates
    ====================================  ============================================
 
-The extracted unbalance is -0.77 fF, as for the earlier routing (-0.78 fF). Most of it comes
-from the centre bridges, which only b8 has.
+The extracted unbalance is -0.77 fF (-0.035 LSB at tt), close to the earlier routing's
+-0.78 fF. It was +0.07 fF before b8 lost its riser, because b8's upper bus, which runs 1.55 um
+from the top dummy row, became 43 um shorter. The centre bridges, which only b8 has, add less.
 
 Bottom-plate parasitic budget
 -----------------------------
@@ -266,7 +266,7 @@ from build/extracted/sq_cdac.spice (parasitic on the plate to other groups and t
      - 179.6
      - 75.4
 
-Two other steps were extracted and dropped. Narrowing the skirts to the strap's width took b7
+Two other steps were extracted and dropped. Narrowing the skirts from 5.7 um to 4.35 um took b7
 to 190.9 fF but raised the top plate to 81.9 fF. Leaving b7 out of the mixed half-columns took
 it to 148.6 fF, but b7 then held none of the side units and came out 0.43 LSB low at ff_hot.
 Setting the side dummies 0.84 um further out halved that error and raised the top plate to
@@ -298,16 +298,20 @@ below is a ``signoff sim signoff/squall.toml conversion --corner C`` run of 2026
      - not run
    * - 3. Centre bridges for b8, b8 277.4 fF and b7 179.6 fF
      - 19.88 %
-     - ATTEMPT3_FF
-     - ATTEMPT3_SS
+     - 23.80 %
+     - 16.63 %
 
+Attempt 3 meets the row at tt and ss_cold and misses it at ff_hot, so the row stays pending.
 With the schematic array, which has no parasitic at all, the same bench gives 2.87 % at tt
-(``--schematic``). Nearly all of the rest is therefore the array's bottom-plate parasitic, and
-not only that of b8 and b7. The substrate takes 550 fF of the ten bottom plates together, and
-the small groups couple 60 to 120 fF each to the others through the lanes of the mixed
-half-columns. The MCS calculation counts neither. Halving b7's coupling moved the figure by
-less than 0.1 %, so a further gain must come from the substrate share of every plate, most of
-which is the plates and skirts themselves (about 0.57 fF a unit).
+(``--schematic``). Most of the excess therefore comes with the extracted array, and mostly from
+its bottom-plate parasitic, which the MCS calculation leaves out. That parasitic is not only on
+b8 and b7. The substrate takes 550 fF of the ten bottom plates together, and the small groups
+couple 60 to 120 fF each to the others through the lanes of the mixed half-columns. Taking 23 fF
+off b7 moved the figure by less than 0.1 %, and taking 16 fF off b8 by 0.2 %. Because the
+parasitic does not scale with the corner, the figure is worst at ff_hot, where the array is
+smallest. A further gain must come from the substrate share of every plate, most of which is
+the plates and skirts themselves (about 0.57 fF a unit). The skirts cannot shrink without
+raising the top plate's parasitic, which narrower skirts took to 81.9 fF.
 
 Driver settling
 ---------------
