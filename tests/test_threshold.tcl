@@ -81,3 +81,41 @@ test threshold-12 {expected codes and a fit cannot both be given} -body {
 test threshold-13 {a fit needs a count of its conversions} -body {
     exec tclsh $report --record $fitted --dvdd 1.8 --fit eight --check 5
 } -returnCodes error -match glob -result {*need a count*}
+
+# End-of-scale records (same generator): six fit conversions on the same line, then six inputs
+# placed on codes 2, 1021, 3, 1020, 4 and 1019 of it
+set end_fitted [file join $::project tests cases end_fit_record.txt]
+set end_far_first [file join $::project tests cases end_far_first.txt]
+set end_far_last [file join $::project tests cases end_far_last.txt]
+set end_misplaced [file join $::project tests cases end_misplaced.txt]
+
+test threshold-14 {each end code's signed distance from the line, and the largest} -body {
+    set output [exec tclsh $report --record $end_fitted --dvdd 1.8 --fit 6 --ends 6]
+    list [regexp -all -inline -line {line ([-+]\d\.\d+) LSB$} $output] \
+        [figure $output fit_gain] [figure $output end_line_distance_lsb]
+} -result {{{line -0.040 LSB} -0.040 {line +0.000 LSB} +0.000 {line +0.040 LSB} +0.040 {line +0.000 LSB} +0.000 {line -0.000 LSB} -0.000 {line -0.080 LSB} -0.080} 1.25000 0.080}
+
+test threshold-15 {the farther code sets the figure whether it comes first or last} -body {
+    list [figure [exec tclsh $report --record $end_far_first --dvdd 1.8 --fit 6 --ends 6] end_line_distance_lsb] \
+        [figure [exec tclsh $report --record $end_far_last --dvdd 1.8 --fit 6 --ends 6] end_line_distance_lsb]
+} -result {1.960 2.080}
+
+test threshold-16 {an input that is not on an end code of the line fails the run} -body {
+    exec tclsh $report --record $end_misplaced --dvdd 1.8 --fit 6 --ends 6
+} -returnCodes error -match glob -result {*conversion 8: input * lies at 6.000 on the line, not on an end code*}
+
+test threshold-17 {a record with other than fit plus end conversions fails} -body {
+    exec tclsh $report --record $end_fitted --dvdd 1.8 --fit 6 --ends 5
+} -returnCodes error -match glob -result {*11 conversions expected, 12 found*}
+
+test threshold-18 {a missing end record fails} -body {
+    exec tclsh $report --record [file join [::tcltest::temporaryDirectory] absent.txt] --dvdd 1.8 --fit 6 --ends 6
+} -returnCodes error -match glob -result {*no record at*}
+
+test threshold-19 {a garbled end record fails} -body {
+    exec tclsh $report --record $garbled --dvdd 1.8 --fit 6 --ends 6
+} -returnCodes error -match glob -result {*is not a number}
+
+test threshold-20 {checked and end conversions cannot both be given} -body {
+    exec tclsh $report --record $end_fitted --dvdd 1.8 --fit 6 --check 6 --ends 6
+} -returnCodes error -match glob -result {*not both*}

@@ -75,4 +75,26 @@ set misplaced [lreplace $check_inputs 1 1 [expr {$high - 2.0}]]
 write_record [file join $here threshold_fit_misplaced.txt] $stamp $lsb \
     [conversions $fit_inputs $misplaced $check_codes]
 
+# End cases: six fit conversions on the same line, then six inputs placed on codes 2, 1021, 3,
+# 1020, 4 and 1019 of it, a few hundredths off so that the distances are not all zero
+set end_fit {-400 400 -300 300 -200 200}
+set end_values {2.04 1021.0 2.96 1020.0 4.0 1019.08}
+set end_inputs [lmap value $end_values {expr {($value - 513) / 1.25}}]
+set end_codes {2 1021 3 1020 4 1019}
+
+# Distances -0.04, 0, +0.04, 0, 0 and -0.08
+write_record [file join $here end_fit_record.txt] $stamp $lsb \
+    [conversions $end_fit $end_inputs $end_codes]
+
+# Two codes off the line, the farther first and then last
+write_record [file join $here end_far_first.txt] $stamp $lsb \
+    [conversions $end_fit $end_inputs {4 1020 3 1020 4 1019}]
+write_record [file join $here end_far_last.txt] $stamp $lsb \
+    [conversions $end_fit $end_inputs {2 1020 3 1020 4 1017}]
+
+# The third input on code 6 of the line, not on an end code
+write_record [file join $here end_misplaced.txt] $stamp $lsb \
+    [conversions $end_fit [lreplace $end_inputs 2 2 [expr {(6 - 513) / 1.25}]] $end_codes]
+
 puts "gen_threshold_cases: wrote threshold_fit_record.txt, threshold_fit_misses.txt, threshold_fit_misplaced.txt"
+puts "gen_threshold_cases: wrote end_fit_record.txt, end_far_first.txt, end_far_last.txt, end_misplaced.txt"
