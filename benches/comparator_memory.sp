@@ -13,6 +13,10 @@ squall-merge comparator memory: decisions on floating top plates after a run of 
 * whether the pairs move at all
 .param dfirst=1 drun=0 moves=1
 
+* Decision held by the output latch before the first (1 high, -1 low, 0 as the operating point
+* leaves it)
+.param preset=0
+
 * supplies and references through their source impedances
 vavdd avdd_s 0 {vdd}
 ravdd avdd_s avdd 0.5
@@ -126,6 +130,10 @@ xloutp outp 0 0 dvdd dvdd outp_l sky130_fd_sc_hd__buf_1
 xloutn outn 0 0 dvdd dvdd outn_l sky130_fd_sc_hd__buf_1
 xlck ck 0 0 dvdd dvdd ck_l sky130_fd_sc_hd__buf_1
 
+* Set the output latch while en holds the comparator in reset
+ipresetp 0 outp pwl(0 0 5n 0 6n {1m*max(preset,0)} 14n {1m*max(preset,0)} 15n 0)
+ipresetn 0 outn pwl(0 0 5n 0 6n {1m*max(-preset,0)} 14n {1m*max(-preset,0)} 15n 0)
+
 * Step the residue between repeated decisions, through 5 fF into each top plate (0.05 %)
 vinjp injp 0 pwl(0 0 3u 0)
 vinjn injn 0 pwl(0 0 3u 0)
@@ -145,7 +153,9 @@ bldf latch_diff 0 v=v(xcore.xcmp.latchp)-v(xcore.xcmp.latchn)
 .csparam e10={e10}
 
 * Each search finds the residue at which one decision flips by deciding on both sides of it.
-* The sign decision is searched over short runs of its own. A whole run for every decision of
+* The sign decision is searched over short runs of its own, once after a high and once after a
+* low decision held in the output latch, and the mean of the two is the reference for the shifts:
+* at ff_cold_hv they lay 0.2 LSB apart. A whole run for every decision of
 * the full runs would take several minutes, so after the bench's own tenth decision the same
 * decision is repeated every other period in the same DAC state, with the residue stepped
 * through the 5 fF capacitors at the edge where a pair would move. The period between two
@@ -155,13 +165,13 @@ bldf latch_diff 0 v=v(xcore.xcmp.latchp)-v(xcore.xcmp.latchn)
 * stops once they lie within 2.5 half bands, taking the threshold at their mean. It aims first
 * where the latch readout of its first decision puts the threshold, or for a mirror run at the
 * mirror of its twin's, and doubles its step until it holds both sides.
-* Searches 2 to 5 end in the tenth decision: a high then eight lows, its mirror, nine lows
+* Searches 3 to 6 end in the tenth decision: a high then eight lows, its mirror, nine lows
 * from near negative full scale, and its mirror.
 .control
 * Keep steps at 0.2 ns or less: at 0.5 ns one decision at -0.19 LSB came out high
 set step = 0.2n
 set half_band = 0.02
-set most_runs = 10
+set most_runs = 12
 
 * Calibrate the readout on the sign decision at +-0.5 LSB
 set reads = ( )
@@ -215,16 +225,18 @@ echo "reach: $&reach LSB at zero input"
 set reach = "$&reach"
 
 * Search each decision in turn; a step moves the residue by about 0.4 LSB a volt
-set firsts = ( 1 1 0 0 1 )
-set runs = ( 0 0 1 0 1 )
+set firsts = ( 1 1 1 0 0 1 )
+set runs = ( 0 0 0 1 0 1 )
+set presets = ( 1 -1 0 0 0 0 )
 set step_gain = 0.4
 set thresholds = ( )
 set readout_shifts = ( )
 set search = 1
-while $search le 5
+while $search le 6
   alterparam dfirst=$firsts[$search]
   alterparam drun=$runs[$search]
-  if $search eq 1
+  alterparam preset=$presets[$search]
+  if $search le 2
     let first_edge = e1
     set stop = 150n
   else
@@ -243,15 +255,21 @@ while $search le 5
     let input = 0.5 + ($readout_fresh - $residues[1]) / $sample_gain
   end
   if $search eq 2
+    let guess = 2 * $readout_fresh - $twin_threshold
+    let input = 0.5 + (guess - $residues[1]) / $sample_gain
+    set guess = "$&guess"
+    set from_readout = 0
+  end
+  if $search eq 3
     let input = 0.75
   end
-  if ($search eq 3) or ($search eq 5)
+  if ($search eq 4) or ($search eq 6)
     let guess = 2 * $fresh - $twin_threshold
     let input = -($twin_input + (-guess - $twin_residue) / $sample_gain)
     set guess = "$&guess"
     set from_readout = 0
   end
-  if $search eq 4
+  if $search eq 5
     let input = ($readout_fresh - $reach) / $sample_gain
   end
   set input = "$&input"
@@ -265,11 +283,11 @@ while $search le 5
   set found = 0
   while $found eq 0
     * Run anew for the sign decision and each first decision, else resume with the new step
-    if ($search eq 1) or ($tries eq 0)
+    if ($search le 2) or ($tries eq 0)
       alterparam vx=$input
       reset
       delete all
-      if $search gt 1
+      if $search gt 2
         let pauses = 0
         while pauses lt $most_runs
           let pause = $first_edge + 2 * pauses * per + 50n
@@ -299,7 +317,7 @@ while $search le 5
       echo "Error: no decision in search $search at input $input LSB and step $level V"
       quit
     end
-    if ($search gt 1) and ($tries gt 0)
+    if ($search gt 2) and ($tries gt 0)
       let forced_time = after - per
       meas tran forced_p find v(outp) at=$&forced_time
       meas tran forced_n find v(outn) at=$&forced_time
@@ -322,14 +340,14 @@ while $search le 5
         let readout_shift = estimate - $readout_fresh
         set readout_shifts = ( $readout_shifts "$&readout_shift" )
         echo "search $search: readout shift $&readout_shift LSB"
-        if abs(estimate - residue) lt 2
+        if abs(estimate - residue) lt 5
           set guess = "$&estimate"
         end
       end
     end
 
     * Learn the step's gain from the last two decisions
-    if ($search gt 1) and ($tries gt 1)
+    if ($search gt 2) and ($tries gt 1)
       if abs($level - $last_level) gt 0.05
         let learned = (residue - $last_residue) / ($level - $last_level)
         if learned gt 0
@@ -387,7 +405,7 @@ while $search le 5
 
       * Move the input, or step the residue 1.5 LSB past the guess on the run's side for the
       * forcing decision and then onto the target
-      if $search eq 1
+      if $search le 2
         let input = $input + (target - residue) / $sample_gain
         set input = "$&input"
       else
@@ -413,8 +431,9 @@ while $search le 5
   let threshold = (low_x + high_x) / 2
   echo "search $search: threshold $&threshold LSB between $&low_x and $&high_x after $tries decisions"
   set thresholds = ( $thresholds "$&threshold" )
-  if $search eq 1
-    set fresh = "$&threshold"
+  if $search eq 2
+    let fresh = ($twin_threshold + threshold) / 2
+    set fresh = "$&fresh"
   end
   set twin_threshold = "$&threshold"
   set twin_input = "$first_input"
@@ -423,16 +442,20 @@ while $search le 5
   set search = "$&next"
 end
 
-* Report each shift from the sign decision's threshold, and the worst
-let fresh = $thresholds[1]
-let after_lows = $thresholds[2] - fresh
-let after_highs = $thresholds[3] - fresh
-let full_lows = $thresholds[4] - fresh
-let full_highs = $thresholds[5] - fresh
+* Report each shift from the sign decision's mean threshold, and the worst
+let fresh = $fresh
+let sign_after_high = $thresholds[1] - fresh
+let sign_after_low = $thresholds[2] - fresh
+let after_lows = $thresholds[3] - fresh
+let after_highs = $thresholds[4] - fresh
+let full_lows = $thresholds[5] - fresh
+let full_highs = $thresholds[6] - fresh
 let readout_after_lows = $readout_shifts[2]
 let readout_full_lows = $readout_shifts[3]
 let worst = max(max(abs(after_lows), abs(after_highs)), max(abs(full_lows), abs(full_highs)))
 echo "memory_fresh_threshold_lsb = $&fresh"
+echo "memory_sign_after_high_lsb = $&sign_after_high"
+echo "memory_sign_after_low_lsb = $&sign_after_low"
 echo "memory_readout_after_lows_lsb = $&readout_after_lows"
 echo "memory_readout_full_lows_lsb = $&readout_full_lows"
 echo "memory_shift_after_lows_lsb = $&after_lows"
