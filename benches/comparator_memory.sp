@@ -403,14 +403,22 @@ while $search le 6
         set span = "$&doubled"
       end
 
-      * Move the input, or step the residue 1.5 LSB past the guess on the run's side for the
-      * forcing decision and then onto the target
+      * Move the input, or step the residue for the forcing decision and then onto the target.
+      * The forcing decision sits one LSB, the step of pair 0, past whichever of target and
+      * guess lies further to the run's side, as the ninth sat to the tenth in the bench's own
+      * run. Its distance
+      * matters: at ff_cold_hv a forcing decision 1.5 LSB below the readout's guess left the
+      * full-lows threshold at 1.27 LSB, and one at -1.5 LSB left it near 2.06 LSB.
       if $search le 2
         let input = $input + (target - residue) / $sample_gain
         set input = "$&input"
       else
         let side = 2 * $runs[$search] - 1
-        let forcing_level = $level + (guess + 1.5 * side - residue) / $step_gain
+        let forcing_residue = min(target, guess) - 1
+        if side gt 0
+          let forcing_residue = max(target, guess) + 1
+        end
+        let forcing_level = $level + (forcing_residue - residue) / $step_gain
         let next_level = $level + (target - residue) / $step_gain
         let forcing_edge = $first_edge + (2 * $tries - 1) * per
         let aim_edge = forcing_edge + per
