@@ -406,17 +406,17 @@ while $search le 6
       * Move the input, or step the residue for the forcing decision and then onto the target.
       * The forcing decision sits one LSB, the step of pair 0, past whichever of target and
       * guess lies further to the run's side, as the ninth sat to the tenth in the bench's own
-      * run. Its distance
-      * matters: at ff_cold_hv a forcing decision 1.5 LSB below the readout's guess left the
-      * full-lows threshold at 1.27 LSB, and one at -1.5 LSB left it near 2.06 LSB.
+      * run, and at least 0.5 LSB past the reference so that it decides the run's way. Its
+      * distance matters at ff_cold_hv, where the full-lows threshold came out at 1.27 LSB after
+      * a forcing decision at 1.17 LSB and near 2.06 LSB after one at -1.5 LSB.
       if $search le 2
         let input = $input + (target - residue) / $sample_gain
         set input = "$&input"
       else
         let side = 2 * $runs[$search] - 1
-        let forcing_residue = min(target, guess) - 1
+        let forcing_residue = min(min(target, guess) - 1, $fresh - 0.5)
         if side gt 0
-          let forcing_residue = max(target, guess) + 1
+          let forcing_residue = max(max(target, guess) + 1, $fresh + 0.5)
         end
         let forcing_level = $level + (forcing_residue - residue) / $step_gain
         let next_level = $level + (target - residue) / $step_gain
