@@ -154,13 +154,13 @@ bldf latch_diff 0 v=v(xcore.xcmp.latchp)-v(xcore.xcmp.latchn)
 
 * Each search finds the residue at which one decision flips by deciding on both sides of it.
 * The sign decision is searched over short runs of its own, once after a high and once after a
-* low decision held in the output latch, and the mean of the two is the reference for the shifts:
-* at ff_cold_hv they lay 0.2 LSB apart. A whole run for every decision of
-* the full runs would take several minutes, so after the bench's own tenth decision the same
-* decision is repeated every other period in the same DAC state, with the residue stepped
-* through the 5 fF capacitors at the edge where a pair would move. The period between two
-* repeats forces a decision of the ninth's sign, because the threshold follows the previous
-* decision: at tt a repeat after a low needed 0.08 LSB more than the bench's own after highs.
+* low held in the output latch, and the mean of the two is the reference for the shifts. At
+* ff_cold_hv the two lay 0.41 LSB apart. A whole run for every decision of the full runs would
+* take several minutes, so after the bench's own tenth decision the same decision is repeated
+* every other period in the same DAC state, with the residue stepped through the 5 fF
+* capacitors at the edge where a pair would move. The period between two repeats forces a
+* decision of the ninth's sign, because the threshold follows the previous decision: at tt a
+* repeat after a low needed 0.08 LSB more than the bench's own after highs.
 * A search keeps the highest residue that decided low and the lowest that decided high, and
 * stops once they lie within 2.5 half bands, taking the threshold at their mean. It aims first
 * where the latch readout of its first decision puts the threshold, or for a mirror run at the
@@ -407,8 +407,9 @@ while $search le 6
       * The forcing decision sits one LSB, the step of pair 0, past whichever of target and
       * guess lies further to the run's side, as the ninth sat to the tenth in the bench's own
       * run, and at least 0.5 LSB past the reference so that it decides the run's way. Its
-      * distance matters at ff_cold_hv, where the full-lows threshold came out at 1.27 LSB after
-      * a forcing decision at 1.17 LSB and near 2.06 LSB after one at -1.5 LSB.
+      * distance matters at ff_cold_hv: the full-lows threshold came out at 1.27 LSB with the
+      * forcing decision at 1.17 or -0.5 LSB, while with it at -1.5 LSB a decision at 1.90 LSB
+      * still came out low.
       if $search le 2
         let input = $input + (target - residue) / $sample_gain
         set input = "$&input"

@@ -56,22 +56,23 @@ Testbenches
 ``comparator_memory`` runs the analog core with every control scheduled through kit cells
 instead of the controller, so the DAC steps in a fixed order whatever the comparator decides.
 Each run samples an input, makes ten decisions and reads the top-plate difference 1 ns before
-the last ``ck`` fall. The latch nodes' difference at the moment their common level reaches
-0.3 V is linear in the comparator's effective input over several LSB, and its sign is the
-decision. With the gain from two sign decisions at +-0.5 LSB, each run's threshold is its
-residue less that difference over the gain, and the shift is that threshold less the sign
-decision's. The printed ``memory_shift_lsb`` is the worst of the four runs below. The testbench
-needs a maximum step of 0.2 ns. At 0.1 ns the shifts come out within 10 % of these, while at
-1 ns the latch readout is lost in solver ringing. Each corner takes about 2.5 minutes.
+the last ``ck`` fall. The threshold of the last decision is found by deciding on both sides of
+it, and the shift is that threshold less the mean of the sign decision's after a high and after
+a low. doc/notes/comparator-memory-readout.rst describes the search. The printed
+``memory_shift_lsb`` is the worst of the four runs below. The testbench needs a maximum step of
+0.2 ns.
+
+Until that search was added, the threshold came from the latch nodes' difference at the moment
+their common level reaches 0.3 V, which is linear in the comparator's effective input over
+several LSB. The figures in Results below were taken with that readout.
 
 .. table:: Runs of comparator_memory
 
    ==================  ==================================================================
    Run                 DAC state at the last decision
    ==================  ==================================================================
-   after lows, highs   A high then eight lows, residue -0.25 LSB, and its mirror
-   full lows, highs    Nine lows from near negative full scale, residue about +0.25 LSB,
-                       and its mirror
+   after lows, highs   A high then eight lows, and its mirror
+   full lows, highs    Nine lows from near negative full scale, and its mirror
    ==================  ==================================================================
 
 The inputs of the two full runs are placed from a run of the same nine moves at zero input,
@@ -160,5 +161,7 @@ switches. Their on-resistance ratio at the MSB group is 1.17 at tt, 1.95 at ss_c
 ss_hot and 0.74 at ff_hot (DC, 10 mV across the switch), so no fixed cancellation balances every
 corner. A cure would give the two plates the same impedance in every DAC state, or would release
 the comparator's integration only once the kick has settled without holding the drains through
-mismatched switches. The readout of this testbench must then be checked against a bisection of
-the decision, because the delayed release showed that it can fail without an error.
+mismatched switches. The threshold also follows the previous decision, which the output
+latch holds. At ff_cold_hv the sign decision's threshold lies 0.2 LSB to either side of the
+mean after a high or a low, and the decision after eight lows flips at -0.42 LSB
+(doc/notes/comparator-memory-readout.rst).
