@@ -81,8 +81,10 @@ All runs are ``signoff sim`` on 2026-12-25 with the extracted array. The readout
 the former testbench (its deck from the previous commits), run from a scratch configuration
 with a longer time limit because the machine was loaded. At ff_hot it ran out of even that time
 after the two runs after eight, and the full-lows readout of the new testbench's first decision
-there is -0.045 LSB. The decision columns are the new testbench, at tt also through
-``signoff/squall.toml`` (2 min 21 s, same figures).
+there is -0.045 LSB. At ss_cold and ss_hot the readout columns are the readout of the new
+testbench's first decisions, which the former testbench's CI figures (0.048 and 0.122 LSB)
+match. The decision columns are the new testbench, at tt, ss_cold and ss_hot through
+``signoff/squall.toml`` and at tt also from the scratch configuration, with the same figures.
 
 .. table:: Threshold shift in LSB, former latch readout against decisions
 
@@ -91,19 +93,24 @@ there is -0.045 LSB. The decision columns are the new testbench, at tt also thro
                after 8    full     lows    highs   lows    highs
    ==========  =========  =======  ======  ======  ======  ======  =====  =====
    tt          0.021      0.388    -0.031  -0.009  +0.350  -0.360  0.005  0.360
+   ss_cold     0.047      0.040    -0.012  +0.022  -0.035  +0.022  0.015  0.035
+   ss_hot      0.033      0.129    -0.228  +0.238  +0.298  -0.338  0.125  0.338
    ff_hot      0.227      --       +0.223  -0.263  -0.090  +0.080  0.005  0.263
    ss_cold_hv  0.025      1.397    +0.081  -0.071  +1.395  -1.385  0.035  1.395
    ff_cold_hv  0.008      2.230    -0.421  +0.431  +1.271  -1.279  0.205  1.279
    ==========  =========  =======  ======  ======  ======  ======  =====  =====
 
 Sign is half the difference of the sign decision's thresholds after a low and after a high. The
-readout agrees with the decisions within 0.06 LSB at tt, ff_hot and ss_cold_hv, so the earlier
-figures there stand, except that ff_hot now lies over the limit by less than the testbench can
-resolve. At ff_cold_hv the readout missed the previous decision's part, 0.42 LSB after eight,
-and gave 2.23 LSB for the full runs where the decisions give 1.279 LSB. The 0.57 LSB that the
-model's threshold search finds at ff_hot is of another case, a DAC state held still with every
-pair moved one way, and not a fault of the readout. The row is missed at tt, at ff_hot and at
-both cold crossings.
+readout agrees with the decisions within 0.06 LSB at tt, ss_cold, ff_hot and ss_cold_hv, so the
+earlier figures there stand, except that ff_hot now lies over the limit by less than the
+testbench can resolve. At ss_hot and ff_cold_hv it missed the previous decision's part. At
+ss_hot the sign decision lies 0.125 LSB to either side of the reference, the runs after eight
+flip at 0.23 LSB where the readout gave 0.03 LSB, and the worst rose from 0.122 to 0.338 LSB. At
+ff_cold_hv the runs after eight flip at 0.42 LSB where the readout gave 0.01 LSB, and the full
+runs at 1.28 LSB where it gave 2.23 LSB. The 0.57 LSB that the model's threshold search finds
+at ff_hot is of another case, a DAC state held still with every pair moved one way, and not a
+fault of the readout. The row is missed at tt, ss_hot, ff_hot and both cold crossings, and met
+at ss_cold.
 
 A case that must fail
 ---------------------
@@ -134,7 +141,7 @@ Run time
 --------
 
 The testbench simulates about 6 us a corner against 4.5 us before. In the runs of the table it
-took 2 min 8 s to 2 min 57 s a corner, and 5 min 24 s at ff_cold_hv, where one search needed
+took 1 min 54 s to 2 min 59 s a corner, and 5 min 24 s at ff_cold_hv, where one search needed
 nine decisions, on this machine while other simulations shared it. In a busier hour an earlier
 version took 6 min 43 s at ff_hot and the former testbench ran out of its 5 minutes there. The
 CI run of the previous commit took 117 to 123 s for the former testbench, so the new one should

@@ -162,6 +162,7 @@ ss_hot and 0.74 at ff_hot (DC, 10 mV across the switch), so no fixed cancellatio
 corner. A cure would give the two plates the same impedance in every DAC state, or would release
 the comparator's integration only once the kick has settled without holding the drains through
 mismatched switches. The threshold also follows the previous decision, which the output
-latch holds. At ff_cold_hv the sign decision's threshold lies 0.2 LSB to either side of the
-mean after a high or a low, and the decision after eight lows flips at -0.42 LSB
-(doc/notes/comparator-memory-readout.rst).
+latch holds. The sign decision's threshold lies 0.125 LSB to either side of the mean after a
+high or a low at ss_hot and 0.2 LSB at ff_cold_hv, and the decision after eight lows flips at
+-0.23 and -0.42 LSB there (doc/notes/comparator-memory-readout.rst). A cure must hold the
+latch's state away from the comparator's regeneration as well.

@@ -43,20 +43,21 @@ All runs are ``signoff sim`` on 2026-12-25 with the extracted array.
    ========  ========  ======  ==============================  ========  ========
    tt        1.01687   -0.540  2, 1021, 3, 1020, 4, 1019       0.000     7 min 19 s
    ff_hot    1.01732   -0.373  2, 1021, 3, 1020, 4, 1019       0.000     4 min 16 s
+   ss_cold   1.01517   -0.373  2, 1021, 3, 1020, 4, 1019       0.000     5 min 16 s
    ss_hot    1.01472   -0.540  2, 1021, 3, 1020, 4, 1019       0.000     4 min 57 s
    ========  ========  ======  ==============================  ========  ========
 
 At the crossing ff_cold_hv, where ``comparator_memory`` finds 1.28 LSB after nine equal
 decisions, a scratch copy gave gain 1.02169, offset -0.539 and the same six codes, distance
-0.000 (7 min 29 s, with more simulations on the machine). The whole circuit therefore does not
-show that shift as a code error at these inputs.
+0.000 (7 min 29 s, with more simulations on the machine). Neither there nor at ss_hot (0.34 LSB
+in ``comparator_memory``) does the whole circuit show the shift as a code error at these inputs.
 
-The tt run used ``signoff/squall.toml``. At ff_hot a first run ran out of its limit, then
-8 minutes, while the machine carried more simulations. The ff_hot and ss_hot figures are from a
-scratch copy of the testbench with a longer limit, run later. The limit is now 10 minutes, as the conversion
-testbench's. That testbench took 268 to 283 s a corner in the last whole CI run, and
-``end_scale`` simulates 12.5 us against its 11.5 us without the model's block runs. ss_cold
-was not run.
+The tt and ss_cold runs used ``signoff/squall.toml``. At ff_hot a first run ran out of its
+limit, then 8 minutes, while the machine carried more simulations. The ff_hot and ss_hot
+figures are from a scratch copy of the testbench with a longer limit, run later. The limit is
+now 10 minutes, as the conversion testbench's. That testbench took 268 to 283 s a corner in the
+last whole CI run, and ``end_scale`` simulates 12.5 us against its 11.5 us without the model's
+block runs.
 
 A case that must fail
 ---------------------
