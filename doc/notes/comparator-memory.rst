@@ -164,5 +164,5 @@ the comparator's integration only once the kick has settled without holding the 
 mismatched switches. The threshold also follows the previous decision, which the output
 latch holds. The sign decision's threshold lies 0.125 LSB to either side of the mean after a
 high or a low at ss_hot and 0.2 LSB at ff_cold_hv, and the decision after eight lows flips at
--0.23 and -0.42 LSB there (doc/notes/comparator-memory-readout.rst). A cure must hold the
-latch's state away from the comparator's regeneration as well.
+-0.23 and -0.42 LSB there (doc/notes/comparator-memory-readout.rst). Its path was not
+traced.
