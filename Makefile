@@ -3,6 +3,7 @@
 CONFIG := signoff/squall.toml
 CONTROLLER := build/rtl/sq_ctrl.vvp
 LAYOUT := build/layout/sq_cdac.gds
+COMPARATOR_LAYOUT := build/layout/sq_comparator.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -19,15 +20,18 @@ $(CONTROLLER): rtl/sq_ctrl.sv
 spice/sq_cdac.spice: tools/gen_cdac.tcl
 	tclsh tools/gen_cdac.tcl $@
 
-# Draw the DAC array with Magic; a script error leaves no GDS, which fails the target
+# Draw the DAC array and the comparator with Magic; a script error leaves no GDS, which fails the target
 layout:
-	rm -f $(LAYOUT)
+	rm -f $(LAYOUT) $(COMPARATOR_LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_cdac.tcl </dev/null
 	test -s $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_comparator.tcl </dev/null
+	test -s $(COMPARATOR_LAYOUT)
 
-# Picture of the drawn array for the documents
+# Pictures of the drawn array and comparator for the documents
 png: layout
 	$(PYTHON_EXE) layout/sq_cdac_png.py $(LAYOUT) doc/sq_cdac.png
+	$(PYTHON_EXE) layout/sq_comparator_png.py $(COMPARATOR_LAYOUT) doc/sq_comparator.png
 
 # Datasheet plots and rows table from the last whole sign-off run; gnuplot-nox is installed if absent
 RUN := build/signoff/squall
