@@ -32,6 +32,7 @@ xloadn outn 0 0 dvdd dvdd loadn sky130_fd_sc_hd__buf_2
 .ic v(outp)=0 v(outn)={vdd}
 
 .save v(outp) v(outn) v(inp) v(inn)
+.csparam supply = {vdd}
 
 * Bisect the input at which outp wins, 15 halvings of +-5 mV (0.3 uV, 1.3e-4 LSB)
 .control
@@ -45,6 +46,10 @@ while step < 15
   tran 10p 115n
   meas tran high_side find v(outp) at=114n
   meas tran low_side find v(outn) at=114n
+  if abs(high_side - low_side) < supply/2
+    echo "no decision at vx = $&middle V"
+    quit 1
+  end
   if high_side > low_side
     let high = middle
   else

@@ -109,7 +109,7 @@ set rows {
         {p4 rst avdd tail} {platch latchp drainp latchn} {platch latchp drainp latchn} {platch latchp drainp latchn}
     }
     logic_p {
-        {p4 enl cancel cancelm} {p4 ckb avdd cancelm} {p1 en avdd enl} {p1 ck avdd ckb} {p2 ckb avdd rst} {p2 en avdd rst}
+        {p4 ckb avdd cancelm} {p4 enl cancelm cancel} {p1 en enl avdd} {p1 ck avdd ckb} {p2 ckb avdd rst} {p2 en rst avdd}
     } {
         {p2 latchn avdd setnb} {p1 setnb avdd setn} {p2 setn avdd norp} {p2 outn outp norp}
     }
@@ -127,9 +127,10 @@ set rows {
 set twin {inp inn drainp drainn latchp latchn setnb setpb setn setp norp norn outp outn}
 proc mirror {net} {
     global twin
-    set index [lsearch $twin $net]
+    set parts [split $net .]
+    set index [lsearch $twin [lindex $parts 0]]
     if {$index < 0} { return $net }
-    return [lindex $twin [expr {$index ^ 1}]]
+    return [join [lreplace $parts 0 0 [lindex $twin [expr {$index ^ 1}]]] .]
 }
 
 # Channels between the rows, tracks listed from the top. A pair "a/b" is one height with net a
@@ -138,9 +139,9 @@ set channels {
     above_pair  {inp inn}
     pair_gap    {cancel tail drainp/drainn drainn/drainp inp/inn inn/inp}
     below_pair  {cancel tail drainp/drainn drainn/drainp rst latchp/latchn}
-    below_latch {tail avdd drainp drainn avdd.2 latchn/latchp setnb/setpb setn/setp outn/outp enl ckb en ck}
+    below_latch {tail avdd drainp/drainn avdd.2 drainp.x drainn.x avdd.3 latchn/latchp setnb/setpb setn/setp outn/outp enl ckb en ck}
     between     {cancel cancelm avdd norp/norn outp/outn setn/setp setnb/setpb rst ckb enl ck en avdd.2 latchp latchn avdd.3 outn/outp}
-    below_n     {avss cancel ckb rst nandmid drainp/drainn latchn/latchp setnb/setpb setn/setp avss.2 outp outn avss.3 en enl}
+    below_n     {avss nandmid cancel ckb rst avss.4 drainp/drainn latchn/latchp setnb/setpb setn/setp avss.2 outp outn avss.3 en enl}
     below_delay {avss enl}
 }
 set track_pitch 0.8
@@ -239,8 +240,8 @@ dict for {channel heights} $track_y {
 set verticals {
     twin inp    -2.6   {above_pair pair_gap}
     twin inp    5.7    {above_pair pair_gap}
-    twin drainp -1.2   {pair_gap below_pair below_latch below_n}
-    twin drainp 1.9    {pair_gap below_pair below_latch}
+    twin drainp -1.2   {pair_gap below_pair below_latch below_latch:drainp.x below_n}
+    twin drainp 1.9    {pair_gap below_pair below_latch:drainp.x}
     twin tail   -3.3   {pair_gap below_pair below_latch}
     twin cancel -7.175 {pair_gap below_pair between below_n}
     one  rst    0      {below_pair between below_n}
@@ -250,7 +251,7 @@ set verticals {
     twin setn   -10.4  {below_latch between below_n}
     twin outp   -12.0  {between below_n}
     twin outp   12.7   {below_latch between below_n}
-    twin avdd   -5.9   {below_latch below_latch:avdd.2 between between:avdd.2 between:avdd.3}
+    twin avdd   -5.9   {below_latch below_latch:avdd.2 below_latch:avdd.3 between between:avdd.2 between:avdd.3}
     twin enl    -1.9   {below_latch between below_n below_delay}
     twin ckb    -2.6   {below_latch between below_n}
     twin en     -3.3   {below_latch between below_n}
@@ -358,7 +359,17 @@ puts "sq_comparator: $index devices placed"
 set rises {}
 foreach {kind net x list} $verticals {
     lappend rises [list $net $x $list]
-    if {$kind eq "twin"} { lappend rises [list [mirror $net] [expr {-$x}] $list] }
+    if {$kind eq "twin"} {
+        set mirrored [lmap channel $list {
+            if {[string match *:* $channel]} {
+                lassign [split $channel :] name track
+                string cat $name : [mirror $track]
+            } else {
+                set channel
+            }
+        }]
+        lappend rises [list [mirror $net] [expr {-$x}] $mirrored]
+    }
 }
 foreach rise $rises {
     lassign $rise net x list
@@ -420,7 +431,7 @@ foreach {layer half} {psubdiff 0.3 psubdiffcont 0.085 locali 0.165 mcon 0.085 me
 }
 
 # Run the avss tracks and shields out to the ring
-foreach {channel name} {below_n avss below_n avss.2 below_n avss.3 below_delay avss} {
+foreach {channel name} {below_n avss below_n avss.2 below_n avss.3 below_n avss.4 below_delay avss} {
     set ty [lindex [dict get $track_y $channel] [lsearch [dict get $channels $channel] $name]]
     rect metal2 [expr {$left - 0.3}] [expr {$ty - $track_half}] [expr {$right + 0.3}] [expr {$ty + $track_half}]
     square via1 $left $ty 0.26
