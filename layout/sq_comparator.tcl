@@ -75,6 +75,10 @@ proc terminals {file} {
         half_width [expr {$r2 / 200.0}] ring_bottom [expr {$s1 / 200.0}] ring_top [expr {$s2 / 200.0}]]
 }
 
+# Contact only the middle half of the input devices' source, drain and gate, which takes about
+# a quarter of the contact metal's coupling off each input gate
+set short_contacts {pair kick}
+
 set geometry [dict create]
 foreach {kind type w l} $kinds {
     set cell sq_comparator_$kind
@@ -88,6 +92,12 @@ foreach {kind type w l} $kinds {
     dict set parameters l $l
     dict set parameters topc 1
     dict set parameters botc 0
+    if {$kind in $short_contacts} {
+        dict set parameters diffcov 50
+        dict set parameters polycov 50
+        dict set parameters viasrc 50
+        dict set parameters viadrn 50
+    }
     sky130::sky130_fd_pr__${type}_draw $parameters
     save [file join $output $cell]
     dict set geometry $kind [terminals [file join $output $cell.mag]]
@@ -97,32 +107,38 @@ puts "sq_comparator: [dict size $geometry] device cells drawn"
 
 # Rows from the top, each a centre group listed left to right as {kind gate left right} and a
 # half listed from the axis outwards as {kind gate outer inner}; the right half is the mirror
-# of the left with every differential net swapped
+# of the left with every differential net swapped. The centre groups end in supply stripes, and
+# the first device of each half turns its supply stripe to them, because the centre logic is
+# not symmetric.
 set rows {
     pair_top {} {
-        {pair inn tail drainn} {pair inp tail drainp} {kick inp cancel cancel} {pair dummy dummy dummy}
+        {pair inn.u tail drainn} {pair inp.u tail drainp} {kick inp.u cancel cancel} {pair dummy dummy dummy}
     }
     pair_bottom {} {
-        {pair inp tail drainp} {pair inn tail drainn} {kick inn cancel cancel} {pair dummy dummy dummy}
+        {pair inp.l tail drainp} {pair inn.l tail drainn} {kick inn.l cancel cancel} {pair dummy dummy dummy}
     }
     latch_p {} {
         {p4 rst avdd tail} {platch latchp drainp latchn} {platch latchp drainp latchn} {platch latchp drainp latchn}
     }
     logic_p {
-        {p4 ckb avdd cancelm} {p4 enl cancelm cancel} {p1 en enl avdd} {p1 ck avdd ckb} {p2 ckb avdd rst} {p2 en rst avdd}
+        {p2 ckb avdd rst} {p2 en rst avdd} {p1 ck ckb avdd} {p1 en avdd enl} {p4 enl cancel cancelm} {p4 ckb cancelm avdd}
     } {
-        {p2 latchn avdd setnb} {p1 setnb avdd setn} {p2 setn avdd norp} {p2 outn outp norp}
+        {p2 latchn setnb avdd} {p1 setnb avdd setn} {p2 setn avdd norp} {p2 outn outp norp}
     }
     logic_n {
-        {n1 enl avss cancel} {n3 ckb cancel avss} {n05 ck ckb avss} {n2 ckb rst nandmid} {n2 en nandmid avss}
+        {n2 en avss nandmid} {n2 ckb nandmid rst} {n05 ck avss ckb} {n3 ckb avss cancel} {n1 enl cancel avss}
     } {
-        {n1 rst avss drainp} {n05 rst avss latchn} {n2 latchp avss latchn} {nbuf latchn avss setnb}
+        {n1 rst drainp avss} {n05 rst avss latchn} {n2 latchp avss latchn} {nbuf latchn avss setnb}
         {n05 setnb avss setn} {n1 setn avss outp} {n1 outn avss outp}
     }
     delay {
         {ndelay en avss enl} {ncap enl avss avss}
     } {}
 }
+
+# The top pair row is drawn upside down, so that both pair rows turn their gates to the channel
+# between them and the inputs need no wiring over the devices
+set flipped {pair_top}
 
 set twin {inp inn drainp drainn latchp latchn setnb setpb setn setp norp norn outp outn}
 proc mirror {net} {
@@ -134,22 +150,28 @@ proc mirror {net} {
 }
 
 # Channels between the rows, tracks listed from the top. A pair "a/b" is one height with net a
-# in the left half and net b in the right half.
+# in the left half and net b in the right half, and "-" leaves a height empty.
 set channels {
-    above_pair  {inp inn}
-    pair_gap    {cancel tail drainp/drainn drainn/drainp inp/inn inn/inp}
-    below_pair  {cancel tail drainp/drainn drainn/drainp rst latchp/latchn}
-    below_latch {tail avdd drainp/drainn avdd.2 drainp.x drainn.x avdd.3 latchn/latchp setnb/setpb setn/setp outn/outp enl ckb en ck}
-    between     {cancel cancelm avdd norp/norn outp/outn setn/setp setnb/setpb rst ckb enl ck en avdd.2 latchp latchn avdd.3 outn/outp}
-    below_n     {avss nandmid cancel ckb rst avss.4 drainp/drainn latchn/latchp setnb/setpb setn/setp avss.2 outp outn avss.3 en enl}
+    above_pair  {cancel avdd.b drainn - drainp avdd.a tail}
+    pair_gap    {inp.u - - inn.u inn.l - - inp.l}
+    below_pair  {tail avdd.a drainn - drainp avdd.b cancel - rst latchp/latchn}
+    below_latch {tail avdd drainp/drainn latchn/latchp setnb/setpb setn/setp outn/outp enl ckb en ck}
+    between     {cancel cancelm avdd norp/norn outp/outn setn/setp setnb/setpb rst ckb enl ck en avdd.2 avdd.4 latchp.x - latchn.x avdd.5 avdd.3 latchp/latchn latchn/latchp outn/outp}
+    below_n     {avss nandmid cancel ckb rst avss.4 drainp/drainn latchn/latchp setnb/setpb setn/setp avss.2 avss.5 outp.x - outn.x avss.6 avss.3 outp/outn en enl}
     below_delay {avss enl}
 }
 set track_pitch 0.8
 set track_half 0.16
+
+# Input tracks are drawn narrow, widened only at their vias
+set input_half 0.08
 set margin 0.7
 
-# Shields beside the crossing tracks of differential nets run past both ends of those tracks
-set shield_reach 13.5
+# A differential net crosses the axis on a track of its own (name.x) that no stub lands on, so
+# that the stubs of both nets are equally long. Each crossing pair lies between two shields on
+# either side, one height apart to keep the mutual coupling down. Shields run past both ends of
+# those tracks.
+set shield_reach 14.5
 
 # Rings of neighbouring devices keep the tap spacing, so their contacts never touch
 set ring_gap 0.44
@@ -216,10 +238,14 @@ foreach channel $channel_names {
     set devices [place_row {*}[dict get $row_table $row]]
     set top -1e9
     set bottom 1e9
+    set sign [expr {$row in $flipped ? -1 : 1}]
     foreach device $devices {
         set kind [lindex $device 2]
-        set top [expr {max($top, [dict get $geometry $kind ring_top])}]
-        set bottom [expr {min($bottom, [dict get $geometry $kind ring_bottom])}]
+        foreach edge {ring_top ring_bottom} {
+            set edge_y [expr {$sign * [dict get $geometry $kind $edge]}]
+            set top [expr {max($top, $edge_y)}]
+            set bottom [expr {min($bottom, $edge_y)}]
+        }
     }
     set row_y [expr {$y + $track_pitch - $margin - 0.085 - $top}]
     dict set placement $row [list $row_y $devices]
@@ -235,27 +261,34 @@ dict for {channel heights} $track_y {
     puts "sq_comparator: channel $channel tracks [lmap h $heights {format %.2f $h}]"
 }
 
-# Verticals on metal3, {net x channels}; twins are drawn mirrored with the swapped net, and a
-# channel written channel:net lands on another track of the same net
+# Verticals on metal3, {net x channels}; twins are drawn mirrored with the swapped net. A
+# channel written channel:net lands on another track of the same net, and channel:net:pass only
+# runs the vertical on to the height of that track, so that twin verticals are equally long. Over the pair rows the
+# verticals run above the gaps between guard rings, never over a gate, to keep them off the
+# inputs. The drain verticals keep clear of the clocked nets and of the shared logic in the
+# centre of the logic rows. A vertical that ends next to the crossing drain tracks is placed
+# where only one of them passes, so that its twin sees the other.
 set verticals {
-    twin inp    -2.6   {above_pair pair_gap}
-    twin inp    5.7    {above_pair pair_gap}
-    twin drainp -1.2   {pair_gap below_pair below_latch below_latch:drainp.x below_n}
-    twin drainp 1.9    {pair_gap below_pair below_latch:drainp.x}
-    twin tail   -3.3   {pair_gap below_pair below_latch}
-    twin cancel -7.175 {pair_gap below_pair between below_n}
+    twin inp.u  -0.5   {pair_gap pair_gap:inp.l}
+    twin tail   -2.87  {above_pair below_pair}
+    twin tail   -4.04  {below_pair below_latch}
+    twin drainp -5.74  {above_pair above_pair:drainn:pass below_pair below_latch}
+    twin drainp -7.6   {below_latch below_n}
+    twin cancel -8.61  {above_pair below_pair}
+    twin cancel -5.0   {below_pair between below_n}
     one  rst    0      {below_pair between below_n}
-    twin latchp -8.0   {below_pair between}
-    twin latchp 8.8    {below_latch between below_n}
-    twin setnb  -9.6   {below_latch between below_n}
-    twin setn   -10.4  {below_latch between below_n}
-    twin outp   -12.0  {between below_n}
-    twin outp   12.7   {below_latch between below_n}
-    twin avdd   -5.9   {below_latch below_latch:avdd.2 below_latch:avdd.3 between between:avdd.2 between:avdd.3}
-    twin enl    -1.9   {below_latch between below_n below_delay}
-    twin ckb    -2.6   {below_latch between below_n}
-    twin en     -3.3   {below_latch between below_n}
-    twin ck     -4.0   {below_latch between}
+    twin latchp -8.4   {below_pair between between:latchp.x between:latchn.x:pass}
+    twin latchp 9.3    {below_latch between between:latchp.x below_n}
+    twin setnb  -10.0  {below_latch between below_n}
+    twin setn   -10.75 {below_latch between below_n}
+    twin outp   -12.0  {between below_n below_n:outp.x}
+    twin outp   12.7   {below_latch between below_n:outp.x below_n:outn.x:pass}
+    twin avdd   -11.26 {above_pair:avdd.a above_pair:avdd.b below_pair:avdd.a below_pair:avdd.b below_latch}
+    twin avdd   -14.2  {below_latch between between:avdd.2 between:avdd.3 between:avdd.4 between:avdd.5}
+    twin ck     -1.8   {below_latch between}
+    twin en     -2.6   {below_latch between below_n}
+    twin ckb    -3.4   {below_latch between below_n}
+    twin enl    -0.9   {below_latch between below_n below_delay}
 }
 
 # Find the track of a net in a channel, and the part of it that x belongs to
@@ -277,6 +310,7 @@ proc track_of {channel net x} {
 
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     square via1 $x $y 0.26
 }
 
@@ -313,43 +347,54 @@ foreach row $row_names upper $channel_names lower [lrange $channel_names 1 end] 
 set dummy_ties {}
 dict for {row entry} $placement {
     lassign $entry row_y devices
+    if {$row in $flipped} {
+        set sign -1
+        set orientation v
+        set gate_channel [dict get $channel_below $row]
+        set stripe_channel [dict get $channel_above $row]
+    } else {
+        set sign 1
+        set orientation 0
+        set gate_channel [dict get $channel_above $row]
+        set stripe_channel [dict get $channel_below $row]
+    }
     foreach device $devices {
         lassign $device x sense kind gate first second
         set cell sq_comparator_$kind
         set g [dict get $geometry $kind]
         box values 0 0 0 0
-        getcell $cell child 0 0 parent [internal $x] [internal $row_y]
+        getcell $cell $orientation child 0 0 parent [internal $x] [internal $row_y]
         identify device[incr index]
 
-        # Gate up to its track, or onto the guard ring for a dummy
-        set pad [expr {$row_y + [dict get $g gate]}]
-        set ring_top [expr {$row_y + [dict get $g ring_top]}]
-        set ring_bottom [expr {$row_y + [dict get $g ring_bottom]}]
+        # Gate out to its track, or onto the guard ring for a dummy
+        set pad [expr {$row_y + $sign * [dict get $g gate]}]
+        set ring_gate [expr {$row_y + $sign * [dict get $g ring_top]}]
+        set ring_stripe [expr {$row_y + $sign * [dict get $g ring_bottom]}]
         if {$gate eq "dummy"} {
-            rect metal1 [expr {$x - 0.115}] [expr {$pad - 0.1}] [expr {$x + 0.115}] [expr {$ring_top + 0.2}]
-            mcon $x $ring_top
+            rect metal1 [expr {$x - 0.115}] $pad [expr {$x + 0.115}] [expr {$ring_gate + $sign * 0.2}]
+            mcon $x $ring_gate
             lappend dummy_ties [list $x $row_y [dict get $g half_width]]
         } else {
-            set ty [reach [dict get $channel_above $row] $gate $x]
-            rect metal1 [expr {$x - 0.115}] [expr {$pad - 0.1}] [expr {$x + 0.115}] $ty
+            set ty [reach $gate_channel $gate $x]
+            rect metal1 [expr {$x - 0.115}] $pad [expr {$x + 0.115}] $ty
             via1 $x $ty
         }
 
-        # Source and drain down to their tracks, tying the ring where the net is its well's
+        # Source and drain out to their tracks, tying the ring where the net is its well's
         set nets [expr {$sense > 0 ? [list $first $second] : [list $second $first]}]
         set stripe [dict get $g stripe]
-        set bottom [expr {$row_y + [dict get $g bottom] + 0.1}]
+        set bottom [expr {$row_y + $sign * ([dict get $g bottom] + 0.1)}]
         set well [expr {[dict get $g type] eq "p" ? "avdd" : "avss"}]
         foreach net $nets sx [list [expr {$x - $stripe}] [expr {$x + $stripe}]] {
             if {$net eq "dummy"} {
-                rect metal1 [expr {$sx - 0.115}] $bottom [expr {$sx + 0.115}] [expr {$ring_bottom - 0.2}]
-                mcon $sx $ring_bottom
+                rect metal1 [expr {$sx - 0.115}] $bottom [expr {$sx + 0.115}] [expr {$ring_stripe - $sign * 0.2}]
+                mcon $sx $ring_stripe
                 continue
             }
-            set ty [reach [dict get $channel_below $row] $net $sx]
+            set ty [reach $stripe_channel $net $sx]
             rect metal1 [expr {$sx - 0.115}] $bottom [expr {$sx + 0.115}] $ty
             via1 $sx $ty
-            if {$net eq $well} { mcon $sx $ring_bottom }
+            if {$net eq $well} { mcon $sx $ring_stripe }
         }
     }
 }
@@ -361,12 +406,9 @@ foreach {kind net x list} $verticals {
     lappend rises [list $net $x $list]
     if {$kind eq "twin"} {
         set mirrored [lmap channel $list {
-            if {[string match *:* $channel]} {
-                lassign [split $channel :] name track
-                string cat $name : [mirror $track]
-            } else {
-                set channel
-            }
+            set parts [split $channel :]
+            if {[llength $parts] > 1} { lset parts 1 [mirror [lindex $parts 1]] }
+            join $parts :
         }]
         lappend rises [list [mirror $net] [expr {-$x}] $mirrored]
     }
@@ -376,7 +418,13 @@ foreach rise $rises {
     set ys {}
     foreach channel $list {
         set track $net
-        if {[string match *:* $channel]} { lassign [split $channel :] channel track }
+        set pass ""
+        if {[string match *:* $channel]} { lassign [split $channel :] channel track pass }
+        if {$pass eq "pass"} {
+            set index [lsearch [dict get $channels $channel] $track]
+            lappend ys [lindex [dict get $track_y $channel] $index]
+            continue
+        }
         set ty [reach $channel $track $x]
         via2 $x $ty
         lappend ys $ty
@@ -385,20 +433,21 @@ foreach rise $rises {
     rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
 }
 
-# Tie the pair array's wells to avdd through its outer dummies
-set array_ties {}
+# Tie the pair array's wells to the avdd verticals through its outer dummies
 foreach tie $dummy_ties {
     lassign $tie x y hw
     set outer [expr {$x < 0 ? $x - $hw : $x + $hw}]
     mcon $outer $y
     via1 $outer $y
     via2 $outer $y
-    dict lappend array_ties $outer $y
 }
-dict for {x ys} $array_ties {
-    set ty [reach below_latch avdd $x]
-    via2 $x $ty
-    rect metal3 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+
+# Stretch the drain tracks above the pair to the length of those below it. Tail runs next to
+# the pair rows and cancel on the far side, each behind a shield, and the two channels swap the
+# drain order, so that each drain has tail and cancel as second neighbours once and the longer
+# stubs once.
+foreach {channel net x} {above_pair drainp 3.66 above_pair drainn -3.66} {
+    reach $channel $net $x
 }
 
 # Draw the track pieces
@@ -414,7 +463,8 @@ dict for {key xs} $pieces {
         set left [expr {min($left, -$shield_reach)}]
         set right [expr {max($right, $shield_reach)}]
     }
-    rect metal2 $left [expr {$ty - $track_half}] $right [expr {$ty + $track_half}]
+    set half [expr {$channel eq "pair_gap" ? $input_half : $track_half}]
+    rect metal2 $left [expr {$ty - $half}] $right [expr {$ty + $half}]
     dict set spans $channel [lindex [dict get $channels $channel] $index] $part [list $left $right]
 }
 
@@ -431,7 +481,7 @@ foreach {layer half} {psubdiff 0.3 psubdiffcont 0.085 locali 0.165 mcon 0.085 me
 }
 
 # Run the avss tracks and shields out to the ring
-foreach {channel name} {below_n avss below_n avss.2 below_n avss.3 below_n avss.4 below_delay avss} {
+foreach {channel name} {below_n avss below_n avss.2 below_n avss.3 below_n avss.4 below_n avss.5 below_n avss.6 below_delay avss} {
     set ty [lindex [dict get $track_y $channel] [lsearch [dict get $channels $channel] $name]]
     rect metal2 [expr {$left - 0.3}] [expr {$ty - $track_half}] [expr {$right + 0.3}] [expr {$ty + $track_half}]
     square via1 $left $ty 0.26
@@ -446,14 +496,13 @@ proc port_label {name layer x y index} {
     port $name index $index
 }
 set index 1
-foreach {name channel} {inp above_pair inn above_pair ck below_latch en below_latch outp below_n outn below_n} {
-    set ty [lindex [dict get $track_y $channel] [lsearch [dict get $channels $channel] $name]]
-    lassign [dict get $spans $channel $name F] x1 x2
+foreach {name channel track} {inp pair_gap inp.u inn pair_gap inn.u ck below_latch ck en below_latch en outp below_n outp.x outn below_n outn.x} {
+    set ty [lindex [dict get $track_y $channel] [lsearch [dict get $channels $channel] $track]]
+    lassign [dict get $spans $channel $track F] x1 x2
     port_label $name metal2 [expr {($x1 + $x2) / 2.0}] $ty $index
     incr index
 }
-set x [lindex [dict keys $array_ties] 0]
-port_label avdd metal3 $x [expr {[lindex [dict get $track_y below_latch] 0] + 0.5}] $index
+port_label avdd metal3 -11.26 [expr {[lindex [dict get $track_y below_latch] 0] + 0.5}] $index
 port_label avss metal1 [expr {($left + $right) / 2.0}] [expr {$bottom - 0.14}] [incr index]
 
 # Report the size and write the cell
