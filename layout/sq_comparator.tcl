@@ -156,7 +156,7 @@ set channels {
     pair_gap    {inp.u - - inn.u inn.l - - inp.l}
     below_pair  {tail avdd.a drainn - drainp avdd.b cancel - rst latchp/latchn}
     below_latch {tail avdd drainp/drainn latchn/latchp setnb/setpb setn/setp outn/outp enl ckb en ck}
-    between     {cancel cancelm avdd norp/norn outp/outn setn/setp setnb/setpb rst ckb enl ck en avdd.2 avdd.4 latchp.x - latchn.x avdd.5 avdd.3 latchp/latchn latchn/latchp outn/outp}
+    between     {cancel cancelm avdd norp/norn outp/outn setn/setp setnb/setpb rst ckb enl ck en avdd.2 - latchp.x - latchn.x - avdd.3 latchp/latchn latchn/latchp outn/outp}
     below_n     {avss nandmid cancel ckb rst avss.4 drainp/drainn latchn/latchp setnb/setpb setn/setp avss.2 avss.5 outp.x - outn.x avss.6 avss.3 outp/outn en enl}
     below_delay {avss enl}
 }
@@ -168,10 +168,10 @@ set input_half 0.08
 set margin 0.7
 
 # A differential net crosses the axis on a track of its own (name.x) that no stub lands on, so
-# that the stubs of both nets are equally long. Each crossing pair lies between two shields on
-# either side, one height apart to keep the mutual coupling down. Shields run past both ends of
-# those tracks.
-set shield_reach 14.5
+# that the stubs of both nets are equally long. Each crossing pair lies between shields, with
+# empty heights between the two tracks and beside the latch tracks to keep their load down.
+# Shields run past both ends of those tracks.
+set shield_reach 15.1
 
 # Rings of neighbouring devices keep the tap spacing, so their contacts never touch
 set ring_gap 0.44
@@ -279,12 +279,12 @@ set verticals {
     one  rst    0      {below_pair between below_n}
     twin latchp -8.4   {below_pair between between:latchp.x between:latchn.x:pass}
     twin latchp 9.3    {below_latch between between:latchp.x below_n}
-    twin setnb  -10.0  {below_latch between below_n}
-    twin setn   -10.75 {below_latch between below_n}
-    twin outp   -12.0  {between below_n below_n:outp.x}
-    twin outp   12.7   {below_latch between below_n:outp.x below_n:outn.x:pass}
+    twin setnb  -10.5  {below_latch between below_n}
+    twin setn   -11.6  {below_latch between below_n}
+    twin outp   -12.4  {between below_n below_n:outp.x}
+    twin outp   13.6   {below_latch between below_n:outp.x below_n:outn.x:pass}
     twin avdd   -11.26 {above_pair:avdd.a above_pair:avdd.b below_pair:avdd.a below_pair:avdd.b below_latch}
-    twin avdd   -14.2  {below_latch between between:avdd.2 between:avdd.3 between:avdd.4 between:avdd.5}
+    twin avdd   -14.8  {below_latch between between:avdd.2 between:avdd.3}
     twin ck     -1.8   {below_latch between}
     twin en     -2.6   {below_latch between below_n}
     twin ckb    -3.4   {below_latch between below_n}
