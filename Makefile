@@ -63,7 +63,7 @@ test: all gnuplot
 CROSSINGS := ss_cold_hv,ff_hot_lv,ff_cold_hv,ss_hot_plow,ff_hot_phigh
 crossings: all
 	signoff sim benches/crossings.toml msb_threshold --corner ss_hot --out build/signoff/crossings-msb
-	signoff sim benches/crossings.toml sampling comparator comparator_memory dacdrv conversion --corner $(CROSSINGS) -j 3 --out build/signoff/crossings-blocks
+	signoff sim benches/crossings.toml sampling comparator comparator_memory dacdrv conversion end_scale --corner $(CROSSINGS) -j 3 --out build/signoff/crossings-blocks
 
 # Offset over 30 draws at the two extreme corners, too long for CI; record the results
 offset-corners: all
