@@ -30,8 +30,8 @@ layout:
 
 # Pictures of the drawn array and comparator for the documents
 png: layout
-	$(PYTHON_EXE) layout/sq_cdac_png.py $(LAYOUT) doc/sq_cdac.png
-	$(PYTHON_EXE) layout/sq_comparator_png.py $(COMPARATOR_LAYOUT) doc/sq_comparator.png
+	$(PYTHON_EXE) layout/layout_png.py sq_cdac $(LAYOUT) doc/sq_cdac.png
+	$(PYTHON_EXE) layout/layout_png.py sq_comparator $(COMPARATOR_LAYOUT) doc/sq_comparator.png
 
 # Install gnuplot-nox from Debian when absent, for the plots and their tests
 SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)
