@@ -120,15 +120,24 @@ benches/comparator_offset.sp drives the comparator alone. Each input is a 10 pF 
 fed through 500 ohm, ``en`` comes through a kit buffer on dvdd, ``ck`` falls once through a kit
 buffer on avdd with 190 fF of wiring, and each output drives a kit buffer. The deck bisects the
 differential input at which ``outp`` wins, 15 halvings of +-5 mV, which resolves 0.3 uV
-(1.3e-4 LSB). A trial in which the outputs are less than avdd/2 apart, or a result at the edge of
-the range, stops the run. It prints ``offset_mv`` and the signed ``offset_lsb``, and the row
-holds the latter within +-0.1 LSB. You run it with::
+(1.3e-4 LSB). It searches twice, once after a low and once after a high held in the output
+latch (a 1 mA pulse into ``outn`` or ``outp`` while ``en`` is still low sets it). The offset is
+the mean of the two thresholds, and half their difference is printed as
+``previous_pull_lsb``, the previous decision's share that comparator_memory judges. A trial in
+which the outputs are less than avdd/2 apart, a latch that does not hold the previous decision
+when ``ck`` falls, or a result at the edge of the range stops the run. It prints ``offset_mv``
+and the signed ``offset_lsb``, and the row holds the latter within +-0.1 LSB. You run it
+with::
 
    signoff run signoff/sq_comparator.toml
 
 The schematic gives 6.5e-5 LSB at tt. In a copy of the schematic with xmip1 widened from 7 to
 7.5 um it gave +1.25 LSB, and with xmin1 widened instead -1.25 LSB, so the row fails there as
-it must and the sign follows the side.
+it must and the sign follows the side. With the pulse into ``outn`` removed, in a copy, the
+search after a low stopped with "the latch did not hold the previous decision 0", since the
+latch comes out of the operating point with ``outp`` high. At tt the two searches gave 0.0665
+and 0.0667 LSB (``signoff sim signoff/sq_comparator.toml comparator_offset --corner tt``,
+extracted comparator, 2026-12-25).
 
 Results
 -------
