@@ -329,7 +329,7 @@ Findings of this project's runs
        codes converted in the measured window (stretch limit 20 %), against 3.5 to 6 % on the
        schematic array.
      - moderate (stretch row, gates nothing)
-     - None yet. The drawn array's met2 lanes run under other groups' plates, so each bottom
+     - Redrawn (G4). The first drawn array's met2 lanes ran under other groups' plates, so each bottom
        plate couples to the others (1.33 pF from b8), and that coupling is charged from vref
        at every step. Shielded lanes, or lanes under their own group's plates, are the next
        step for the layout. The MSB step alone draws 1.72 times its calculated charge.
@@ -364,7 +364,8 @@ Findings of this project's runs
        nominal extracted capacitances at tt, 53 min on two jobs): DNL p50 0.174, p99 0.206,
        max 0.206 LSB; INL p50 0.363, p99 0.396, max 0.412 LSB, against 0.6 and 1.0. That run
        came before the model took the comparator's offset and memory and before the sampler's
-       last change, and was not repeated. The 20 ngspice draws of the whole run, which draw the
+       last change; it was repeated on the final model (G7, "Model draws on the final model").
+       The 20 ngspice draws of the whole run, which draw the
        comparator too, gave DNL 0.173 to 0.205 LSB and INL 0.308 to 0.425 LSB, beyond that
        p99, so the 1000 draws understate the spread that the comparator adds.
    * - P15
@@ -412,7 +413,8 @@ Findings of this project's runs
        finds a full-state shift of 0.408 LSB at tt (the bench: 0.388 LSB) but 0.567 LSB at
        ff_hot, where the bench prints 0.227 LSB from its readout.
      - moderate (for the check)
-     - Not mended. The two runs are not the same case (the model's holds the DAC in a static
+     - Mended in G5: the bench now finds its thresholds by decisions. Before that: the two runs
+       are not the same case (the model's holds the DAC in a static
        state, the bench steps it through a run of decisions), so the bench's ff_hot figure is
        not shown wrong, but its readout is not checked against decisions either. The row is
        already missed and pending at tt.
@@ -493,6 +495,249 @@ the whole run: fault 1 (one unit of group 128 wired to the dummy's lane) by the 
 row, 51.3 dB at ss_cold; fault 3 (a unit of group 64 wired to group 32) by LVS in
 signoff/sq_cdac.toml; fault 4 (the n side taking the p side's r and g) by ctrl_bench, 131323
 failures.
+
+Repairs from the review of the built specification
+--------------------------------------------------
+
+A review of the specification as built asked whether the converter still holds once its core
+is drawn, and found the faults below in the project's checks and in the drawn array. Unless a
+line says otherwise, "the CI run" is the whole .ci/run on a clean clone of the commit that
+closes this work (HOME empty, 2026-12-25), whose ``signoff run`` of each configuration
+simulates the drawn array and the drawn comparator from their extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - G1
+     - The test runner could not fail. In a copy of the tree with one deliberately failing
+       probe, ``tclsh tests/all.tcl`` printed "175 passed, 3 failed" and exited 0, and .ci/run
+       reads only that exit status (doc/notes/test-runner.rst).
+     - serious (for the check)
+     - The runner imports its failure-recording wrapper again after defining it, and counts
+       any failure that reached no name as unlisted.
+     - tests/test_runner.tcl runs a copy of the runner on tests/cases/runner_probe.tcl: exit 1
+       naming the probe, exit 0 with the probe in misses.txt, exit 1 with another test listed
+       instead. Before the fix a copy of the runner exited 0 on the probe.
+   * - G2
+     - On a clean clone with an empty HOME and no gnuplot, ``make test`` failed plots-11 and
+       plots-12 ("gnuplot is not installed").
+     - moderate
+     - ``make test`` and ``make plots`` both depend on a ``gnuplot`` target that installs
+       gnuplot-nox from Debian when it is absent.
+     - Clean clone of d515b3f, HOME empty, gnuplot removed: ``make test`` installed it and gave
+       180 passed, 0 failed.
+   * - G3
+     - The extracted array's substrate floated: an inner node untied_substrate, no port, held
+       437 fF of plate-to-substrate capacitance (149 fF from b8, 75 fF from top) between the top
+       and bottom plates.
+     - serious
+     - A p-tap ring on met1, 8 µm outside the array, on a new port avss, in the schematic too
+       (``sq_cdac top b8 … b0 bd avss``) and in every instance.
+     - ``signoff extract signoff/sq_cdac.toml sq_cdac``: every node of the extraction is a port.
+       signoff/sq_cdac.toml ends SIGNOFF PASS in the CI run.
+   * - G4
+     - The met2 lanes ran under other groups' plates: b8 carried 1.33 pF to the other groups
+       on its 5.5 pF, so the Vref charge was 48 to 67 % over the MCS figure and the MSB's τ
+       3.84 ns at ss_cold (budget 3.6 ns).
+     - serious
+     - Budget written first (doc/notes/cdac-layout.rst): all parasitic on b8 and on b7 at most
+       8 % of the group. Redrawn as half-columns of one group whose units chain plate to plate
+       through their own met2 skirts, met1 lanes only in the mixed half-columns, buses above
+       and below the array. New row cdac_bottom_parasitic (at most 8 %) in
+       signoff/sq_cdac.toml, from benches/cdac_caps.sp.
+     - cdac_caps (signoff run signoff/sq_cdac.toml): b8 5.00 % (277 fF) and b7 6.47 % at tt,
+       4.28 and 5.54 % at ss_cold, 5.88 and 7.61 % at ff_hot; cdac_ratio 0.035, 0.030 and 0.042
+       LSB; top-plate parasitic 75.4 fF. The row failed at 38.5 % on a copy with the old
+       routing. dacdrv at ss_cold: τ 3.34 ns, residue 0.051 LSB. Vref charge, three recorded
+       attempts: 19.88 % tt, 16.63 % ss_cold, 23.80 % ff_hot on the last (stretch row, pending
+       at ff_hot). The array grew to 146.4 × 209.3 µm (G8).
+   * - G5
+     - comparator_memory read its thresholds from the latch nodes, unchecked against decisions
+       (P19).
+     - moderate (for the check)
+     - Every threshold is found by deciding (doc/notes/comparator-memory-readout.rst): the sign
+       decision over short runs after a high and after a low held in the latch, the four
+       ten-decision runs by repeating the tenth decision with a forcing decision between.
+       New bench end_scale and row end_scale_line (at most 1 LSB, every corner): six inputs
+       placed from a line fitted in the same run on codes 2 to 4 and 1019 to 1021, after
+       eight or nine equal decisions (doc/notes/end-scale-check.rst).
+     - Schematic comparator, extracted array, signoff sim: the readout held within 0.06 LSB at
+       tt, ss_cold, ff_hot and ss, −40 C, 1.9 V, and missed the previous decision's pull
+       elsewhere (0.129 against 0.338 LSB at ss_hot; 0.01 against 0.42 after eight lows at ff,
+       −40 C, 1.9 V). Against whole runs at tt the searches agreed within 0.05 LSB. A 5 fF
+       probe that must shift two runs by 0.34 LSB shifted them by 0.36 and 0.39 LSB.
+       end_scale: distance 0.000 at all four corners; a 60 fF probe gave 2.000 and failed.
+       With both blocks drawn, see the CI run's figures below this table.
+   * - G6
+     - The model had not been compared with a whole-circuit sine.
+     - moderate
+     - benches/sine.tcl (``make sine``, outside CI, row sine_model_agreement in
+       benches/sine.toml): 64 conversions of a −0.5 dBFS sine in bin 31, then the model with
+       its noise off and this run's block runs on the same inputs. The bench fits the
+       sampling instant from the transistor codes first, because the top plates track the
+       input about 2.5 ns behind it: taken at trk's fall, the first run's inputs put the model
+       1.57 dB off with codes 5 LSB apart.
+     - ``make sine``, drawn array and comparator: tt transistors 62.33 dB, model 64.33 dB,
+       missed by 2.0 dB; ff_hot 62.17 dB both, met. See "Whole-circuit sine" below.
+   * - G7
+     - The 1000 model draws had run before the model's comparator terms.
+     - minor
+     - Rerun on the final model, with the drawn array and comparator in its block runs.
+     - See P14 and "Model draws on the final model" below.
+   * - G8
+     - The redrawn array is 146.4 × 209.3 µm (0.0306 mm²) against the plan's 0.017 mm² a side.
+     - minor
+     - None now: the buses above and below the array and the tap ring's clearance take the
+       room. Two arrays, the decaps (0.029 mm²) and the comparator (0.0049 mm²) come to
+       0.095 mm² of the macro's 0.12 mm², leaving 0.025 mm² for the samplers, the drivers,
+       the clock buffer and the routed controller, which the drawing of the top level must
+       show.
+     - Magic's cell size of the drawn array.
+
+Whole-circuit sine
+------------------
+
+``make sine`` (``signoff sim benches/sine.toml sine --corner tt,ff_hot -j 2``, 2026-12-25,
+drawn array and comparator, other blocks schematic, about 40 minutes a corner) converts a
+coherent −0.5 dBFS sine in bin 31 of 64 conversions through the whole macro with its
+controller, then runs the model with its noise off, fed by block runs at the same corner, on
+the inputs held at the fitted sampling instant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 16 16
+
+   * - Corner
+     - Transistors (dB)
+     - Model (dB)
+     - Ideal 10-bit (dB)
+     - SFDR (dB)
+     - Codes apart
+     - Sampling instant
+   * - tt
+     - 62.33
+     - 64.33
+     - 61.11
+     - 72.3
+     - 7 of 64, by 1
+     - 2.9 ns before trk falls
+   * - ff_hot
+     - 62.17
+     - 62.17
+     - 61.11
+     - 70.5
+     - none
+     - 2.3 ns before trk falls
+
+At ff_hot the model gives every code that the transistors give. At tt it is 2.0 dB off, against
+1 dB, although no code is more than one apart: the transistors' line lies 0.08 LSB lower than
+the model's (offsets −0.578 and −0.500 LSB, gains 1.0174 and 1.0175), and that moves seven
+codes that sit on a transition. A 64-point record near the quantisation limit is that
+sensitive: an ideal quantiser on the same tt inputs gives 60.4 to 63.4 dB (median 61.8) as its
+gain goes from 1.000 to 1.030 and its offset from −0.5 to +0.25 LSB, 124 records computed from
+the run's sine_codes.txt with tools/spectrum.tcl. The row stays a listed miss in
+signoff/pending (sine_model_agreement_tt). A longer record (256 conversions, about 2.5 hours a
+corner) would judge it better and was not run.
+
+The ff_hot shortfall of 1.5 dB against an ideal quantiser, seen before both blocks were drawn
+(60.0 against 61.5 dB), is not in this run: the transistors now give 62.17 dB against the
+ideal's 61.11 on the same inputs. Nothing in the circuit costs it. The spread above shows that
+a 64-point record's quantisation pattern, set by the converter's gain (1.0198 at ff_hot) and
+offset, moves the figure by ±1.5 dB, and the model, which holds no noise and the same gain and
+offset, reproduces the ff_hot record exactly.
+
+Model draws on the final model
+------------------------------
+
+``make model-draws DRAW_JOBS=3`` (2026-12-25) ran the model bench once at tt with no mismatch,
+through signoff with the drawn array and comparator, and then 1000 capacitor-mismatch draws of
+the model on those nominal block runs, with the kit's unit σ of 0.149 %, in 33 minutes on three
+jobs. The model now holds the comparator's offset and memory terms and the sampler's last
+change.
+
+.. table:: 1000 draws, peak over the ramp (LSB)
+
+   =====  ======  ======  ======  ==========  ===========
+   Row    p50     p99     Max     Limit       Over limit
+   =====  ======  ======  ======  ==========  ===========
+   DNL    0.049   0.081   0.110   0.6         0
+   INL    0.185   0.231   0.249   1.0         0
+   =====  ======  ======  ======  ==========  ===========
+
+Against the first 1000 draws (P14: DNL p99 0.206, INL p99 0.396) both fell. The redrawn
+array's groups lie within 0.035 LSB of their nominal weights (cdac_caps at tt), where the first
+array's lanes had raised group 4 by 1 % and group 2 by 2 % through their coupling to the top
+plate. The
+nominal run gave DNL 0.049 LSB and INL 0.185 LSB, α 2.60 % and SNDR 60.47 dB at tt.
+
+The comparator drawn
+--------------------
+
+layout/sq_comparator.tcl draws the comparator from the kit's device generators
+(doc/notes/comparator-layout.rst). Its coupling budget was written down before drawing: each
+shared switching net onto inp less onto inn at most 0.5 fF, the extracted input capacitance at
+most 250 fF (row comparator_cin), and no floating node. signoff/sq_comparator.toml judges it
+alone (DRC in Magic and KLayout, LVS, capacitance extraction, and the row
+comparator_systematic_offset, at most 0.1 LSB either way at every corner), and squall.toml
+gives it its layout key, so every bench simulates it from its extraction with the extracted
+array. The first draws failed as below; the figures are ``signoff sim`` and ``signoff run`` of
+2026-12-25 on the extracted comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - C1
+     - The first draw had a systematic offset of −0.80 LSB at tt: single tracks of the drain
+       and latch nets ran beside switching nets, and the drainp vertical beside the enl
+       vertical (3 fF).
+     - serious
+     - Mirrored track pairs, crossing tracks between shields, mirrored shared verticals, equal
+       drain stubs; the centre logic's order chosen by the offset bench (cancel driver on the
+       left gave −0.15 LSB at ff_hot, on the right +0.097 LSB).
+     - comparator_systematic_offset: 0.066 tt, 0.034 ss_cold, 0.062 ss_hot, 0.097 ff_hot
+       (limit 0.1). About 4 LSB moves with each fF of imbalance between the drains, so any
+       edit needs the row rerun.
+   * - C2
+     - The first drawn comparator's input capacitance was 256.8 fF at ff_hot (row
+       comparator_cin, at most 250 fF; the schematic gave 238 fF).
+     - serious
+     - Top pair row turned over so that both input tracks share one channel, narrow input
+       tracks, pair and kick devices contacted over half their width, verticals over the gaps
+       between guard rings instead of over gates. Wiring on inp and inn: 10.7 and 11.4 fF.
+     - comparator bench at all four corners: worst 249.9 fF at ff_hot. Met with 0.1 fF to
+       spare; at ff_hot with an input common mode of 0.55 V, which the row does not judge, it
+       reads 250.2 fF.
+   * - C3
+     - An intermediate draw decided in 5.07 ns at ss_cold with an input common mode of 0.65 V
+       (row comparator_decision, at most 5 ns; the schematic gave 2.06 ns), from 33 to 38 fF of
+       wiring on the drain and latch nodes.
+     - moderate
+     - Latch, set and output verticals spread apart, cancel moved away from the drain and
+       latch verticals.
+     - comparator bench: worst 4.88 ns at ss_cold, cm 0.65 V. Met with 0.12 ns to spare; the
+       decision path's wiring is the first thing to shorten when the macro is placed.
+   * - C4
+     - The offset bench started every trial with the output latch low (an .ic), so it gave
+       the threshold after a low only, while the latch's previous decision pulls the threshold
+       (comparator_memory finds up to 0.2 LSB at the cold 1.9 V crossing).
+     - minor (for the check)
+     - The bench searches after a low and after a high set by a pulse into the latch while
+       en is low, checks that the latch held it, and takes the mean; half the difference is
+       printed as previous_pull_lsb.
+     - signoff sim, tt: 0.0665 and 0.0667 LSB, mean 0.0666. With the pulse removed in a copy,
+       the run stopped with "the latch did not hold the previous decision 0".
 
 Crossings
 ---------
