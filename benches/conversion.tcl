@@ -17,21 +17,17 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DVDD} {
-    if {![info exists env($name)]} {
-        fail "$name is not set; run this bench through signoff"
-    }
+if {[catch {deck::signoff_env} settings]} {
+    fail $settings
 }
-set folder $env(SIGNOFF_DIR)
-set supply $env(SIGNOFF_DVDD)
+set folder [dict get $settings SIGNOFF_DIR]
+set supply [dict get $settings SIGNOFF_DVDD]
 
 # Run the whole circuit: eleven conversions from reset
 puts "conversion: transistor run"
 if {[catch {
-    set body [deck::flatten [file join $root benches conversion.sp] $root]
-    set text [deck::compose "squall-merge conversion: eleven conversions from reset" $body \
-                  $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $folder]
-    set output [deck::run $folder conversion $text]
+    set output [deck::run_bench $root $settings conversion \
+                    "squall-merge conversion: eleven conversions from reset"]
 } message]} {
     fail $message
 }
@@ -63,7 +59,7 @@ lassign [linearity::inputs_and_codes $pairs] inputs codes
 # Model codes on the same inputs, from this run's own block runs
 puts "conversion: block runs for the model"
 if {[catch {
-    lassign [model_params::make $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $folder model]] parameters values
+    lassign [model_params::make [dict get $settings SIGNOFF_HEADER] [dict get $settings SIGNOFF_NETLIST] [file join $folder model]] parameters values
     set volts {}
     foreach pair $pairs {
         lappend volts [lindex $pair 0]

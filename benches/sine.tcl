@@ -15,26 +15,22 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DVDD} {
-    if {![info exists env($name)]} {
-        fail "$name is not set; run this bench through signoff"
-    }
+if {[catch {deck::signoff_env} settings]} {
+    fail $settings
 }
-set folder $env(SIGNOFF_DIR)
+set folder [dict get $settings SIGNOFF_DIR]
+set supply [dict get $settings SIGNOFF_DVDD]
 
 # Run the whole circuit on the sine
 puts "sine: transistor run, $count conversions"
 if {[catch {
-    set body [deck::flatten [file join $root benches sine.sp] $root]
-    set text [deck::compose "squall-merge whole-circuit sine" $body \
-                  $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $folder]
-    deck::run $folder sine $text
+    deck::run_bench $root $settings sine "squall-merge whole-circuit sine"
     set record [file join $folder sine.txt]
     set table [linearity::read_table $record]
-    set codes [lmap pair [linearity::table_conversions $table $env(SIGNOFF_DVDD) $count $record] {
+    set codes [lmap pair [linearity::table_conversions $table $supply $count $record] {
         lindex $pair 1
     }]
-    set samples [lrange [linearity::crossings $table trk [expr {0.5 * $env(SIGNOFF_DVDD)}] fall] 0 [expr {$count - 1}]]
+    set samples [lrange [linearity::crossings $table trk [expr {0.5 * $supply}] fall] 0 [expr {$count - 1}]]
 } message]} {
     fail $message
 }
@@ -55,7 +51,7 @@ puts [format "line_rms_lsb = %.3f" $rms]
 # Model codes on the same sampled inputs, noise off, from this run's own block runs
 puts "sine: block runs for the model"
 if {[catch {
-    lassign [model_params::make $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $folder model]] parameters
+    lassign [model_params::make [dict get $settings SIGNOFF_HEADER] [dict get $settings SIGNOFF_NETLIST] [file join $folder model]] parameters
     set model_codes [model_params::run_model $parameters $volts [file join $folder model]]
     set ideal_codes [lmap input $volts {linearity::ideal_code $input}]
 } message]} {

@@ -37,3 +37,26 @@ test deck-5 {the composed deck loads header and cells first, and links a co-simu
 } -cleanup {
     file delete -force $folder
 } -result [list {.include "/h.spice"} {.include "/n.spice"} {.model c d_cosim simulation="ivlng" sim_args=["./cosim3.vvp"]} $cases/deck_part.spice]
+
+test deck-6 {signoff's settings are read, and a missing or empty one fails by name} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DVDD} {
+        set ::env($name) v-$name
+    }
+} -body {
+    set first [dict get [deck::signoff_env] SIGNOFF_DVDD]
+    set ::env(SIGNOFF_NETLIST) ""
+    set second [catch {deck::signoff_env} message]
+    unset ::env(SIGNOFF_HEADER)
+    set third [catch {deck::signoff_env} message3]
+    list $first $second $message $third $message3
+} -cleanup {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DVDD} {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $saved
+} -result {v-SIGNOFF_DVDD 1 {SIGNOFF_NETLIST is not set; run this bench through signoff} 1 {SIGNOFF_HEADER is not set; run this bench through signoff}}
+
+test deck-7 {a whole-circuit bench with no deck fails before ngspice runs} -body {
+    deck::run_bench $cases [dict create SIGNOFF_DIR /tmp SIGNOFF_HEADER /h SIGNOFF_NETLIST /n] no_such_bench title
+} -returnCodes error -match glob -result {no deck at */benches/no_such_bench.sp}

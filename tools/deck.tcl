@@ -2,6 +2,27 @@
 
 namespace eval deck {}
 
+# The settings that signoff gives a command bench, as a dict; fail when one is missing
+proc deck::signoff_env {} {
+    set values [dict create]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DVDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set; run this bench through signoff"
+        }
+        dict set values $name $::env($name)
+    }
+    return $values
+}
+
+# Compose and run the whole-circuit deck benches/NAME.sp at signoff's corner; return its log
+proc deck::run_bench {root settings name title} {
+    set body [flatten [file join $root benches $name.sp] $root]
+    set folder [dict get $settings SIGNOFF_DIR]
+    set text [compose $title $body [dict get $settings SIGNOFF_HEADER] \
+                  [dict get $settings SIGNOFF_NETLIST] $folder]
+    return [run $folder $name $text]
+}
+
 # Read a project deck with its project includes typed in and $ROOT replaced. The top file
 # loses its title line and .end; an included file keeps its first line.
 proc deck::flatten {path root {top 1}} {
