@@ -232,3 +232,10 @@ proc memory_codes {memory} {
 test model_params-26 {a memory of -0.01 lifts a code 200 LSB above zero by 2, and the mirror} -body {
     list [memory_codes 0.0] [memory_codes -0.01] [memory_codes 0.01]
 } -result {{711 312} {713 310} {709 314}}
+
+test model_params-27 {the threshold runs read the outputs at least 7 ns after the clock has fallen} -body {
+    set text [model_params::threshold_control {vdd 1.8 dvdd 1.8 vref 1.25 vcm 0.625 temp 27}]
+    regexp -line {^\s*meas tran out_p find v\(outp\) at=([0-9.]+)n$} $text -> read_at
+    regexp -line {^\s*tran 0.05n ([0-9.]+)n } $text -> stop
+    list [expr {$read_at - [lindex $model_params::threshold_clock 1] >= 7.0}] [expr {$read_at < $stop}]
+} -result {1 1}

@@ -28,8 +28,11 @@ namespace eval model_params {
 
     # Threshold search, ns and LSB. The readout is taken at a latch common level of 0.4 avdd,
     # because at 0.3 V it sat 0.06 LSB from the decisions' threshold in a full DAC state at tt.
+    # The outputs are read 0.5 ns before the stop. The NOR latch starts from its balanced point
+    # in these runs, and at ss, 85 C, 1.7 V a residue of 0.015 LSB left it settled only 4.6 ns
+    # after ck fell (doc/notes/model-threshold-window.rst); a stop at 10 ns leaves 7.5 ns.
     variable threshold_clock {0.2 2.2}
-    variable threshold_stop 6.0
+    variable threshold_stop 10.0
     variable threshold_read 0.4
     variable threshold_first 0.5
     variable threshold_tolerance 0.015
