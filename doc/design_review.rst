@@ -573,7 +573,9 @@ simulates the drawn array and the drawn comparator from their extractions.
        −40 C, 1.9 V). Against whole runs at tt the searches agreed within 0.05 LSB. A 5 fF
        probe that must shift two runs by 0.34 LSB shifted them by 0.36 and 0.39 LSB.
        end_scale: distance 0.000 at all four corners; a 60 fF probe gave 2.000 and failed.
-       With both blocks drawn, see the CI run's figures below this table.
+       With both blocks drawn (signoff sim at each corner): comparator_memory 0.135 tt,
+       0.217 ss_cold, 0.237 ss_hot, 0.170 ff_hot LSB, met at every locked corner, so its
+       pending row was removed; missed at three crossings ("Crossings").
    * - G6
      - The model had not been compared with a whole-circuit sine.
      - moderate
@@ -599,6 +601,15 @@ simulates the drawn array and the drawn comparator from their extractions.
        the clock buffer and the routed controller, which the drawing of the top level must
        show.
      - Magic's cell size of the drawn array.
+   * - G9
+     - In ``make crossings`` with both blocks drawn, the conversion bench at ss_hot_plow gave
+       no value: a threshold run of the model's block runs read the NOR latch 3.3 ns after
+       ``ck`` fell, while the latch, started balanced, settled 4.6 ns after it at −0.015 LSB
+       (doc/notes/model-threshold-window.rst).
+     - moderate (for the check)
+     - The threshold runs stop at 10 ns and read the outputs 7.3 ns after ``ck`` has fallen.
+     - model_params-27 (fails with the old 6 ns stop); the conversion bench rerun alone at
+       ss_hot_plow, see "Crossings".
 
 Whole-circuit sine
 ------------------
@@ -744,75 +755,118 @@ Crossings
 
 ``make crossings`` runs the block benches outside CI at five crossings that the
 specification's ranges allow, with the corners defined in benches/crossings.toml, and the MSB
-threshold check at ss_hot. The comparator, comparator_memory and conversion results below are
-of the kick-cancelling comparator that is committed; the sampling and dacdrv benches do not
-depend on it. All use the extracted array (2026-12-25).
+threshold check at ss_hot. The run below (2026-12-25, three jobs, 31 minutes) simulated the
+drawn and extracted array and comparator; the samplers, drivers and clock buffer are
+schematics. The comparator columns give the worst of the three input common modes (0.55, 0.6
+and 0.65 V); the row comparator_cin judges the runs at 0.6 V.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 16 12 14 11 12 14 9 12
 
    * - Crossing
      - sampling: stress_v, sfdr_db
      - comparator: decision_ns, cin_ff
      - comparator_memory (LSB)
      - dacdrv: residue_lsb, tau_ns
-     - conversion: code_err_lsb
+     - conversion: code_err_lsb, vref_charge_err_pct
+     - end_scale (LSB)
      - Result
    * - ss_cold_hv (ss, −40 C, 1.9 V)
-     - 1.968, 89.3
-     - 1.29, 238.8
-     - 1.398
-     - 0.031, 3.18
-     - 0.455
-     - stress and memory missed
+     - 1.940, 89.6
+     - 3.11, 249.9 (250.5 at 0.55 V)
+     - 0.052
+     - 0.008, 2.77
+     - 0.427, 16.8 %
+     - 0
+     - met
    * - ff_hot_lv (ff, 85 C, 1.7 V)
-     - 1.727, 82.9
-     - 1.15, 237.0
-     - 0.171
-     - 0.0002, 1.88
-     - 0.736
-     - met
-   * - ff_cold_hv (ff, −40 C, 1.9 V)
-     - 1.934, 84.5
-     - 0.90, 240.7
-     - 2.231
-     - 0.002, 2.45
-     - 0.718
+     - 1.727, 83.5
+     - 2.75, 248.2 (248.7 at 0.55 V)
+     - 0.388
+     - 0.0001, 1.87
+     - 0.455, 23.0 %
+     - 0
      - memory missed
+   * - ff_cold_hv (ff, −40 C, 1.9 V)
+     - 1.930, 84.9
+     - 2.19, 252.1 (252.4 at 0.55 V)
+     - 0.277
+     - 0.0003, 2.11
+     - 0.455, 22.5 %
+     - 0
+     - cin and memory missed
    * - ss_hot_plow (ss, 85 C, 1.7 V, res and cap low)
-     - 1.727, 85.0
-     - 1.63, 233.8
-     - 0.157
-     - 0.024, 3.14
-     - 0.455
-     - met
+     - 1.728, 85.5
+     - 3.92, 244.2 (245.5 at 0.55 V)
+     - 0.239
+     - 0.005, 2.66
+     - 0.382, 22.9 % (rerun, below)
+     - 0
+     - model agreement missed
    * - ff_hot_phigh (ff, 85 C, 1.9 V, res and cap high)
-     - 1.927, 82.6
-     - 0.92, 238.5
-     - 0.238
-     - 0.001, 2.34
-     - 0.455
-     - met
+     - 1.927, 83.2
+     - 2.23, 249.8 (250.1 at 0.55 V)
+     - 0.361
+     - 0.0004, 2.19
+     - 0.382, 17.1 %
+     - 0
+     - memory missed
 
-Every comparator run held its value through reset (hold failures 0). The memory misses at the
-two 1.9 V crossings come from the full runs (nine equal decisions), with 0.025 and 0.008 LSB
-after eight. Their cause at the cold, high-supply crossings is not isolated. They fall under the pending row squall:spec:comparator_memory, and the
-sampler's stress under crossing_sampler_stress. In an earlier crossings run, with a comparator
-variant that was not kept (attempt 3 of F1), the conversion at ff_cold_hv ran out of its
-10-minute time with eight simulations on the machine; in the run above it finished.
-The MSB threshold check at ss_hot (``make crossings``, extracted array, kick-cancelling
-comparator, 7 min 6 s) fitted gain 1.0147 and placed its inputs at −252.79, +251.79, −251.79,
-+252.79 and −252.79 LSB. They gave 255, 767, 256, 768 and 255, every code as expected
-(msb_code_misses 0, row msb_threshold_misses met).
+Every comparator run held its value through reset (hold failures 0), and the conversions' codes
+agreed with the model's within one LSB (model_diff_lsb 0, and 1 at ff_cold_hv). The sampler's
+stress stayed under 1.95 V at every crossing (1.940 V at ss_cold_hv), so the sampler row that
+an earlier run missed at that crossing is met. The misses:
+
+- comparator_cin at ff_cold_hv: 252.1 fF against 250 fF. The drawn comparator meets the row
+  at the four locked corners with 0.1 fF to spare at ff_hot (C2); cold and 1.9 V adds about
+  2 fF of gate capacitance. Open under crossing_comparator_cin in signoff/pending; it needs
+  the input wiring shortened when the macro is placed, or a smaller kick-cancel device.
+- comparator_memory at ff_hot_lv, ff_cold_hv and ff_hot_phigh: 0.388, 0.277 and 0.361 LSB
+  (limit 0.25). At ff_hot_lv and ff_cold_hv the worst is a full run (nine equal decisions);
+  at ff_hot_phigh it is the run after a low and eight highs (−0.361 LSB, and −0.319 after a
+  high and eight lows), with the sign decision's own threshold 0.254 LSB from zero. With the
+  schematic comparator and the latch readout (before G5) the two 1.9 V crossings gave 1.398
+  and 2.231 LSB and ff_hot_lv 0.171. Open under crossing_comparator_memory.
+- The conversion at ss_hot_plow first gave no value: its transistor run finished, but a
+  threshold run of the model's block runs read the NOR latch before it had settled
+  (doc/notes/model-threshold-window.rst). After the fix the bench ran alone at that crossing
+  (``signoff sim benches/crossings.toml conversion --corner ss_hot_plow``, 2026-12-25): code
+  error 0.382 LSB, power 34.0 µW and Vref charge 22.9 % over the MCS figure, but the model
+  missed the transistors by up to 5 LSB (row agreement, at most 1 LSB): the model's codes span
+  10 to 1012 where the transistors' span 15 to 1008, a gain 0.9 % higher. The model's sampler
+  block run at that crossing gives a held-plate gain of 0.9995, against 0.990 to 0.992 at the
+  other four crossings, while the transistors' fitted gain (1.0211) is the same as at
+  ff_hot_lv (1.0208), where the model agreed. A scratch run of the sampler block alone showed
+  the plates held 2.2 mV below their inputs on both sides, an injection that does not depend
+  on the level. Why the whole conversion samples with about 1 % less gain than that block run
+  at this crossing only was not found. Open under crossing_model_agreement.
+
+The MSB threshold check at ss_hot (``make crossings``, extracted array, schematic comparator
+with kick cancellation, 7 min 6 s) fitted gain 1.0147 and placed its inputs at −252.79,
++251.79, −251.79, +252.79 and −252.79 LSB. They gave 255, 767, 256, 768 and 255, every code as
+expected (msb_code_misses 0, row msb_threshold_misses met). With both blocks drawn it gave 0
+misses at gain 1.0156 (2026-12-25).
 
 Offset at the extreme corners
 -----------------------------
 
 ``make offset-corners`` runs the offset bench over 30 fixed-seed draws at ss_cold and ff_hot,
-outside CI. With the kick-cancelling comparator and the extracted array (2026-12-25, four jobs,
-about 2 minutes a corner) the offset was −3.79 to +3.28 LSB at ss_cold (σ 2.76 mV) and −3.93 to
-+3.37 LSB at ff_hot (σ 2.85 mV), against ±6 LSB. Met at both corners.
+outside CI. With the drawn and extracted comparator and array (2026-12-25, four jobs, about
+2 minutes a corner, 13.4 to 18.0 s a draw), each draw's offset being the mean of the searches
+after a low and after a high held in the latch (C4):
+
+.. table:: Offset over 30 draws, drawn comparator and array
+
+   ========  =================  ============  ====================  ========
+   Corner    Draws (LSB)        σ             Mean ± 3σ (LSB)       Limit
+   ========  =================  ============  ====================  ========
+   ss_cold   −2.48 to +1.70     2.54 mV       −3.40 to +3.10        ±6 LSB
+   ff_hot    −2.91 to +2.61     2.76 mV       −3.69 to +3.38        ±6 LSB
+   ========  =================  ============  ====================  ========
+
+Met at both corners. With the schematic comparator the same draws gave −3.79 to +3.28 LSB
+(ss_cold) and −3.93 to +3.37 LSB (ff_hot) as mean ± 3σ, searched after a low only.
 
 Bench wall times
 ----------------

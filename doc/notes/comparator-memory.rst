@@ -166,3 +166,16 @@ latch holds. The sign decision's threshold lies 0.125 LSB to either side of the 
 high or a low at ss_hot and 0.2 LSB at ff_cold_hv, and the decision after eight lows flips at
 -0.23 and -0.42 LSB there (doc/notes/comparator-memory-readout.rst). Its path was not
 traced.
+
+With the comparator drawn
+-------------------------
+
+With the comparator drawn and extracted (doc/notes/comparator-layout.rst) and the thresholds
+found by decisions (doc/notes/comparator-memory-readout.rst), the bench gives 0.135 LSB at tt,
+0.217 at ss_cold, 0.237 at ss_hot and 0.170 at ff_hot, worst of the four runs, each time from a
+full run (``signoff sim signoff/squall.toml comparator_memory --corner C``, extracted array
+and comparator, 2026-12-25). The row is met at every locked corner, with 0.013 LSB to spare at
+ss_hot, and its pending row was removed. The schematic comparator, searched the same way,
+gave 0.360, 0.035, 0.338 and 0.263 LSB. The drawn comparator's wiring on the drains and
+latch nodes changes how fast the pair integrates the kick, and no run separated that from its
+other parasitics. The three crossings at ff still miss (doc/design_review.rst, "Crossings").

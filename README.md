@@ -10,9 +10,9 @@ differential (one LSB is 2.34 mV), vref 1.2 V, vcm 0.6 V, supply 1.7 to 1.9 V, â
 Every analog block is kit transistors and capacitors as a hand-written SPICE subcircuit, and the
 controller is synthesisable SystemVerilog that acts in the transistor runs through ngspice's
 d_cosim (Icarus) and is routed with sky130_fd_sc_hd by the stock OpenROAD flow. The DAC array
-(sq_cdac) is drawn, in Magic Tcl from the kit's cap_mim_m3_1 generator, and every bench
-simulates it from its extracted layout; the samplers, drivers, comparator, clock buffer and top
-level are not drawn. A real-number SystemVerilog model, fed by block runs at each corner and
+(sq_cdac) and the comparator (sq_comparator) are drawn, in Magic Tcl from the kit's device
+generators, and every bench simulates both from their extracted layouts; the samplers, drivers,
+clock buffer and top level are not drawn yet. A real-number SystemVerilog model, fed by block runs at each corner and
 draw, gives the DNL, INL and SNDR. The datasheet is doc/datasheet.rst; signoff/pending lists
 what is open.
 
@@ -36,13 +36,13 @@ what is open.
 | spice/sq_comparator.spice | pfet_01v8_lvt StrongARM with a NOR SR latch and kick cancellation on its inputs |
 | spice/sq_clkbuf.spice | Inverter-chain clock buffer |
 | spice/sq_core.spice | Hand-written top level: samplers, arrays, 18 drivers, comparator, clock buffer, decaps, wire loads |
-| layout/ | sq_cdac.tcl (Magic: the common-centroid array with its dummy ring, `make layout`) and sq_cdac_png.py (doc/sq_cdac.png, `make png`) |
+| layout/ | sq_cdac.tcl (Magic: the common-centroid array with its dummy ring and tap ring), sq_comparator.tcl (Magic: common-centroid input pair and kick-cancel devices, mirrored latch, guard rings), both built by `make layout`; layout_png.py (KLayout's Python module: doc/sq_cdac.png and doc/sq_comparator.png, `make png`) |
 | rtl/sq_ctrl.sv | SAR controller: 13-clock schedule, two-flop reset synchroniser |
 | model/ | sq_adc_model.sv (the real-number model of the analog front end) and sq_adc_tb.sv (its testbench around the controller); doc/model.rst |
 | flow/ | The controller's stock-flow configuration, constraints and the timing script of ctrl_flow |
-| benches/ | ngspice decks and the Tcl command benches (conversion, model, ctrl_bench, ctrl_reset, ctrl_flow); benches/sq_ctrl_io.spice puts the controller in d_cosim between kit buffers; benches/sq_macro_bench.spice is the whole-macro harness |
+| benches/ | ngspice decks and the Tcl command benches (conversion, sine, model, ctrl_bench, ctrl_reset, ctrl_flow); crossings.toml and sine.toml hold the runs outside CI; benches/sq_ctrl_io.spice puts the controller in d_cosim between kit buffers; benches/sq_macro_bench.spice is the whole-macro harness |
 | tools/ | Tcl: straight-line fit and code error, spectrum, DNL and INL, the model's block runs, the MCS energy calculator, bench reports, the datasheet's plots and rows table |
-| signoff/ | squall.toml (every row, kind models), sq_cdac.toml (the drawn array alone, kind analog), the locked limits' copy, and signoff/pending |
+| signoff/ | squall.toml (every row, kind models), sq_cdac.toml and sq_comparator.toml (each drawn block alone, kind analog, with its own row), the locked limits' copy, and signoff/pending |
 | doc/ | Datasheet, design review table, model description and design notes |
 
 ## Results
@@ -77,18 +77,19 @@ recorded in doc/design_review.rst, misses too.
 
 A fresh machine needs the kit under `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, Icarus
 Verilog, Magic, OpenROAD and Yosys with the OpenROAD flow at `$FLOW_HOME`, Tcl 8.6, make, patch,
-gnuplot-nox (for `make plots` and its tests), and `signoff`, the sign-off tool this project needs. `signoff run`
+gnuplot-nox (`make test` and `make plots` install it from Debian when it is absent), and `signoff`, the sign-off tool this project needs. `signoff run`
 ends with one verdict line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that
 failed is on signoff/pending.
 
     make sim      # build, then run the whole converter at the typical corner
     make test     # build, then run the project's own tests (prints 'N passed, N failed')
     make signoff  # the whole sign-off: signoff run signoff/squall.toml
-    make layout   # draw the DAC array into build/layout/ (make all does it too)
-    make png      # redraw doc/sq_cdac.png from the layout (KLayout's Python module)
+    make layout   # draw the DAC array and the comparator into build/layout/ (make all does it too)
+    make png      # redraw doc/sq_cdac.png and doc/sq_comparator.png from the layouts
     make crossings       # block benches at the crossings and the MSB threshold check, outside CI
     make offset-corners  # offset over 30 draws at ss_cold and ff_hot, outside CI
     make model-draws     # 1000 capacitor-mismatch draws of the model for DNL and INL, outside CI
+    make sine            # whole-circuit sine at tt and ff_hot against the model, outside CI
     make plots           # datasheet plots and rows table from the last whole sign-off run
 
 CI is `.ci/run`: it installs what it uses, builds from source, runs `make test`, runs
