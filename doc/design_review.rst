@@ -610,6 +610,25 @@ simulates the drawn array and the drawn comparator from their extractions.
      - The threshold runs stop at 10 ns and read the outputs 7.3 ns after ``ck`` has fallen.
      - model_params-27 (fails with the old 6 ns stop); the conversion bench rerun alone at
        ss_hot_plow, see "Crossings".
+   * - G10
+     - The first whole CI run with the comparator drawn (clean clone of e1289ef) missed the row
+       agreement at ss_hot by 4 LSB: the model's sampler block run read the plates 30 ns after
+       the sample, halfway through the rise of the drawn comparator's cancel node, which moves
+       the held difference by about 0.7 % (doc/notes/model-sampler-read.rst). The drawn
+       comparator's cancel rises 30.7 ns after en at ss_hot (22.6 ns on the schematic).
+     - serious (for the check); moderate (the cancel delay)
+     - The block run reads 38 ns after the sample, just before the first decision. No change
+       to the comparator: its cancel reaches 90 % 3.7 ns before the first decision at ss_hot,
+       a margin for the placement of the macro to keep.
+     - model_params-28; conversion bench alone at ss_hot, see below; the CI run.
+   * - G11
+     - In the same run 2 of 20 mismatch draws at tt gave no DNL or INL: the model's
+       comparator integration run stopped on "Timestep too small" (draw 3) or crawled until
+       the bench's time ran out (draw 19).
+     - serious (for the check)
+     - That run uses the gear method. Where the trapezoidal rule ran, gear gave the same
+       integration and decision times within 0.05 %; both draws then ran in under 2 s.
+     - model_params-29; model bench, 20 draws at tt, see below; the CI run.
 
 Whole-circuit sine
 ------------------

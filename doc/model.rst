@@ -56,7 +56,7 @@ seeds the noise, and ``+model_quiet`` sets noise_v and ktc_scale to zero.
      - The same ramp, total less array
    * - sampler_0 … sampler_3
      - Held voltage against input, cubic in x
-     - Four pairs of samplers on their arrays at 0, ±0.2, ±0.4 and ±0.6 V, read 30 ns after the sample
+     - Four pairs of samplers on their arrays at 0, ±0.2, ±0.4 and ±0.6 V, read 38 ns after the sample, just before the first decision
    * - sampler_offset_v
      - Held p less held n at zero input
      - The zero-input pair

@@ -71,8 +71,9 @@ xmornn2 outn outp avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * impedance differs between the two sides for most DAC codes (vref PMOS against ground NMOS
 * switches). The differential part of that kick moved the threshold with the DAC state by up to
 * 1.6 LSB, so each input also carries a device that is inverted in reset and emptied as cancel
-* falls with ck. cancel rises about 14 ns after en, once the samplers have opened.
-xmenln enl en avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the 14 to 17 ns delay
+* falls with ck. cancel rises 15 to 23 ns after en (half supply, schematic; 19 to 31 ns drawn),
+* once the samplers have opened and before the first decision 38.5 ns after en.
+xmenln enl en avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the delay of cancel
 xmenlp enl en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast release when en falls
 xmenlc avss enl avss avss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF delay load
 xmcanp1 cancelm ckb avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rise within the reset half

@@ -239,3 +239,14 @@ test model_params-27 {the threshold runs read the outputs at least 7 ns after th
     regexp -line {^\s*tran 0.05n ([0-9.]+)n } $text -> stop
     list [expr {$read_at - [lindex $model_params::threshold_clock 1] >= 7.0}] [expr {$read_at < $stop}]
 } -result {1 1}
+
+test model_params-28 {the held plates are read within 1 ns before the first decision, half a 13 MHz clock after the sample} -body {
+    set half_clock [expr {0.5e9 / 13e6}]
+    set delay $model_params::read_delay
+    list [expr {$delay < $half_clock}] [expr {$delay > $half_clock - 1.0}]
+} -result {1 1}
+
+test model_params-29 {the comparator integration run integrates with gear} -body {
+    set text [model_params::comparator_circuit /header.spice /cells.spice /kit.spice]
+    regexp -line {^\.options method=gear$} $text
+} -result 1

@@ -9,10 +9,13 @@ namespace eval model_params {
     variable levels {0.0 0.2 0.4 0.6}
 
     # Sampler run, ns: track from track_start, sample at sample_time and read the held plates
-    # read_delay later, before the first decision of a conversion
+    # read_delay later, just before the first decision of a conversion, which comes half a
+    # 13 MHz clock (38.5 ns) after the sample. The comparator's cancel node rises up to 35 ns
+    # after en (ss_hot, drawn comparator) and moves the plates by 0.7 % of the input, so an
+    # earlier reading misses that move (doc/notes/model-sampler-read.rst).
     variable track_start 20.0
     variable sample_time 251.0
-    variable read_delay 30.0
+    variable read_delay 38.0
 
     # Capacitance ramp, ns and volts from vcm, read over the middle once the 50 ohm source
     # has settled
@@ -205,6 +208,9 @@ proc model_params::sampler_circuit {header netlist kit_file} {
 proc model_params::comparator_circuit {header netlist kit_file} {
     variable clock_fall
     set d [circuit_head "squall-merge model parameters: comparator integration" $header $netlist $kit_file]
+    append d "* Integrate with gear, because the trapezoidal rule stalled on the clock buffer's\n"
+    append d "* output in 2 of 20 mismatch draws of the drawn comparator\n"
+    append d ".options method=gear\n"
     append d "* Clock through the clock buffer, falling once\n"
     set clock [pwl [list 0 "{dvdd}" [expr {$clock_fall - 1.0}] "{dvdd}" [expr {$clock_fall + 1.0}] 0]]
     append d "vclk clk_s 0 $clock\nrclk clk_s clk 50\n"

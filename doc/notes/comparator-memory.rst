@@ -41,7 +41,7 @@ devices are inverted, and it falls with ``ck``, so their channels return charge 
 while the pair's channels take it. Their area, about half the pair's, balances the two runs of
 the testbench below at ff_hot.
 
-``cancel`` is held low while ``en`` is low and rises 14 to 17 ns after ``en`` rises, through a
+``cancel`` is held low while ``en`` is low and rises 15 to 23 ns after ``en`` rises (19 to 31 ns drawn, doc/notes/model-sampler-read.rst), through a
 weak inverter. In track and at the sampling instant the cancelling devices are therefore off,
 so they add no charge through a closing sampler.
 
