@@ -630,6 +630,24 @@ simulates the drawn array and the drawn comparator from their extractions.
        integration and decision times within 0.05 %; both draws then ran in under 2 s.
      - model_params-29; model bench, 20 draws at tt, see below; the CI run.
 
+The CI run
+----------
+
+The first whole CI run with the comparator drawn (clean clone of e1289ef) failed on agreement
+at ss_hot and on two lost mismatch draws (G10, G11). After their fixes the CI run on a clean
+clone of c3b495a (HOME empty, 2026-12-25) passed: ``make test`` 202 passed, 0 failed, and
+SIGNOFF PASS on signoff/sq_cdac.toml, signoff/sq_comparator.toml and signoff/squall.toml,
+every row met at every corner with the array and the comparator extracted. Its figures are in
+doc/datasheet_rows.rst; the closest to their limits are comparator_cin 249.9 fF at ff_hot
+(250), comparator_systematic_offset 0.097 LSB at ff_hot (0.1), comparator_decision 4.879 ns
+at ss_cold (5), comparator_memory 0.237 LSB at ss_hot (0.25) and agreement 1 LSB at tt and
+ss_hot (1). The stretch row vref_charge gave 19.61 % tt, 16.81 % ss_cold, 16.95 % ss_hot and
+23.25 % ff_hot. The whole run took 30 min 5 s, against 30 minutes. Three helpers' simulations
+of the next blocks shared the machine for about its first 15 minutes; the spec check of
+squall.toml took 1175 s there, against 977 s in the first run, when they were only drawing.
+The planted faults took 467 s, almost all of it the DAC array fault's rebuild and 20 model
+draws.
+
 Whole-circuit sine
 ------------------
 
@@ -966,6 +984,12 @@ a run folder's first file to its last.
      - 7 min 21 s
      - 8 min 57 s
      - not run on this tree before the commit
+
+The CI run of c3b495a (both blocks drawn, eight jobs, helpers' runs on the machine for its
+first half) took: conversion 503 to 546 s a corner (its limit is 600 s), comparator_memory 251 to 319 s,
+extremes 164 to 190 s, end_scale 323 to 354 s, model 55 to 64 s a draw and offset 16 to 19 s a
+draw; the spec check 1175 s and the faults 467 s, 30 min 5 s in all. The conversion bench is
+within 10 % of its limit, so the next drawn blocks must be run against it first.
 
 comparator_memory goes over the 2-minute budget of a block bench. It needs ten decisions a run
 at a 0.2 ns step and six runs a corner; fewer runs would drop a DAC state. It stays open.

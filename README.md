@@ -49,29 +49,36 @@ what is open.
 
 doc/datasheet.rst holds every row with its limit, its value at each corner and its source,
 generated from the whole sign-off run (`make plots` writes doc/datasheet_rows.rst and the
-plots). In short, from `signoff run signoff/squall.toml -j 5` on 2026-12-25 on the tree of
-this commit:
+plots). In short, from the `signoff run` of each configuration that .ci/run made on a clean
+clone of commit c3b495a (2026-12-25, SIGNOFF PASS on all three). "Drawn" names the blocks
+simulated from their extracted layouts in the run; every other block was its schematic.
 
-| Figure | Limit | Worst over the corners | Source |
-|---|---|---|---|
-| Conversion code error, 11 DC inputs, after a straight-line fit | ≤ 3 LSB | 0.745 LSB (tt) | transistors, extracted array |
-| Untrimmed offset, mean ± 3σ of 30 draws at tt | ±6 LSB | −3.99 to +3.52 LSB | transistors, extracted array |
-| DNL / INL, 20 capacitor-mismatch draws at tt | 0.6 / 1.0 LSB | 0.205 / 0.425 LSB | model |
-| SNDR, −0.5 dBFS near-Nyquist sine | ≥ 56 dB | 59.22 dB (ff_hot) | model |
-| SFDR of the held sine | ≥ 66 dB | 81.7 dB (ff_hot) | transistors, extracted array |
-| Power at 1 MS/s, tt | ≤ 300 µW | 30.5 µW | transistors, extracted array |
-| Agreement of the model with the transistor codes | ≤ 1 LSB | 1 LSB (0 at tt) | model against transistors |
-| Controller bench, reset test, routing violations | 0 | 0 | RTL in Icarus, stock flow |
-| Controller setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.443 / 0.104 ns | stock flow |
-| Comparator threshold memory (own row) | ≤ 0.25 LSB | 0.388 LSB (tt), missed | transistors, extracted array |
+| Figure | Limit | Worst over the corners | Source | Drawn in the run |
+|---|---|---|---|---|
+| Conversion code error, 11 DC inputs, after a straight-line fit | ≤ 3 LSB | 0.836 LSB (tt) | transistors | array, comparator |
+| Untrimmed offset, mean ± 3σ of 30 draws at tt | ±6 LSB | −3.35 to +3.07 LSB | transistors | array, comparator |
+| DNL / INL, 20 capacitor-mismatch draws at tt | 0.6 / 1.0 LSB | 0.078 / 0.274 LSB | model | array, comparator (block runs) |
+| SNDR, −0.5 dBFS near-Nyquist sine | ≥ 56 dB | 60.15 dB (ss_hot) | model | array, comparator (block runs) |
+| SFDR of the held sine | ≥ 66 dB | 81.7 dB (ff_hot) | transistors | array, comparator |
+| Power at 1 MS/s, tt | ≤ 300 µW | 38.6 µW | transistors | array, comparator |
+| Agreement of the model with the transistor codes | ≤ 1 LSB | 1 LSB (tt, ss_hot) | model against transistors | array, comparator |
+| Comparator threshold memory (own row) | ≤ 0.25 LSB | 0.237 LSB (ss_hot) | transistors | array, comparator |
+| Comparator input capacitance | ≤ 250 fF | 249.9 fF (ff_hot) | transistors | comparator |
+| Comparator systematic offset (sq_comparator.toml) | ±0.1 LSB | 0.097 LSB (ff_hot) | transistors | comparator |
+| Bottom-plate parasitic of b8 and b7 (sq_cdac.toml) | ≤ 8 % | 7.61 % (b7, ff_hot) | extraction | array |
+| Controller bench, reset test, routing violations | 0 | 0 | RTL in Icarus, stock flow | none |
+| Controller setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.443 / 0.104 ns | stock flow | routed controller |
 
-The comparator memory row is missed after three recorded attempts and stands in
-signoff/pending with its best figure; so does the stretch row vref_charge (48 to 67 %). The
-drawn array is shown below (doc/sq_cdac.png, 109 × 156 µm, 512 units and a ring of 96
-dummies). Runs outside CI (`make crossings`, `make offset-corners`, `make model-draws`) are
-recorded in doc/design_review.rst, misses too.
+The stretch row vref_charge is missed at ff_hot (23.25 % against 20 %) after three recorded
+attempts and stands in signoff/pending with its best figures, together with the misses at
+the crossings outside the corners (comparator memory, the comparator's input capacitance at
+ff, −40 C, 1.9 V, the model's agreement at ss, 85 C, 1.7 V) and the sine bench's miss at tt.
+Runs outside CI (`make crossings`, `make offset-corners`, `make model-draws`, `make sine`) are
+recorded in doc/design_review.rst, misses too. The drawn array (doc/sq_cdac.png, 146.4 ×
+209.3 µm, 512 units, a ring of 96 dummies and a tap ring) and the drawn comparator
+(doc/sq_comparator.png, 0.0049 mm²) are shown below.
 
-![Drawn DAC array](doc/sq_cdac.png)
+![Drawn DAC array](doc/sq_cdac.png) ![Drawn comparator](doc/sq_comparator.png)
 
 ## Commands
 
