@@ -60,11 +60,21 @@ xcc2 vcm avss sky130_fd_pr__cap_mim_m3_1 w=50 l=40
 xca0 avss avdd avss avss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xca1 avss avdd avss avss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* Estimated wire loads outside the drawn array, whose own wiring comes from its extraction:
-* top plates to the comparator and sampler, and each group's bus from its driver to the array
-* edge (about 50 um of met2 at 0.1 fF/um)
+* Wire loads between blocks, until the top level is drawn. The array's own wiring, the
+* comparator's input tracks and the clock buffer's output stage are in their extractions.
+* Lengths are from the floorplan: the halves mirror about the comparator (42.8 x 113.6 um),
+* each array is 146.4 x 209.3 um with its drivers in a row under it, and the clock buffer sits
+* under the comparator at the level of the drivers' row. A lone 0.3 um met2 or met3 wire is 0.1 fF/um at the kit's
+* high-capacitance corner (0.08 nominal).
+
+* Top plate from the sampler above the array to its met4 header, then across to the
+* comparator's input track 17 um below its upper edge, about 100 um of met3 between avss
+* shields at 0.25 fF/um (the kit's 74 aF/um of sidewall on each side)
 cwtp topp avss 30f
 cwtn topn avss 30f
+
+* Each bus from its driver up across the array's tap ring and bus stack, about 30 um, and up
+* to 20 um along the row, at 0.1 fF/um
 cwp8 bp8 avss 5f
 cwp7 bp7 avss 5f
 cwp6 bp6 avss 5f
@@ -83,5 +93,8 @@ cwn3 bn3 avss 5f
 cwn2 bn2 avss 5f
 cwn1 bn1 avss 5f
 cwn0 bn0 avss 5f
+
+* ck about 60 um up the axis to the comparator's ck track, 54 um above its lower edge, and up
+* to 140 um down past the drivers' row to the controller's clock input cell, at 0.1 fF/um
 cwck ck avss 20f
 .ends sq_core
