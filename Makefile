@@ -4,6 +4,7 @@ CONFIG := signoff/squall.toml
 CONTROLLER := build/rtl/sq_ctrl.vvp
 LAYOUT := build/layout/sq_cdac.gds
 COMPARATOR_LAYOUT := build/layout/sq_comparator.gds
+SAMPLER_LAYOUT := build/layout/sq_bootstrap.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -20,18 +21,21 @@ $(CONTROLLER): rtl/sq_ctrl.sv
 spice/sq_cdac.spice: tools/gen_cdac.tcl
 	tclsh tools/gen_cdac.tcl $@
 
-# Draw the DAC array and the comparator with Magic; a script error leaves no GDS, which fails the target
+# Draw the DAC array, the comparator and the sampler with Magic; a script error leaves no GDS, which fails the target
 layout:
-	rm -f $(LAYOUT) $(COMPARATOR_LAYOUT)
+	rm -f $(LAYOUT) $(COMPARATOR_LAYOUT) $(SAMPLER_LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_cdac.tcl </dev/null
 	test -s $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_comparator.tcl </dev/null
 	test -s $(COMPARATOR_LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_bootstrap.tcl </dev/null
+	test -s $(SAMPLER_LAYOUT)
 
-# Pictures of the drawn array and comparator for the documents
+# Pictures of the drawn array, comparator and sampler for the documents
 png: layout
 	$(PYTHON_EXE) layout/layout_png.py sq_cdac $(LAYOUT) doc/sq_cdac.png
 	$(PYTHON_EXE) layout/layout_png.py sq_comparator $(COMPARATOR_LAYOUT) doc/sq_comparator.png
+	$(PYTHON_EXE) layout/layout_png.py sq_bootstrap $(SAMPLER_LAYOUT) doc/sq_bootstrap.png
 
 # Install gnuplot-nox from Debian when absent, for the plots and their tests
 SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)

@@ -22,6 +22,16 @@ CELLS = {
         ("69/20", 0xFF7F0E, 0xFF7F0E, 0),  # met2 tracks
         ("70/20", 0x9467BD, 0x9467BD, 5),  # met3 verticals
     ]),
+    "sq_bootstrap": (300, [
+        ("64/18", 0xDCDCF0, 0xA0A0C8, 0),  # deep n-well
+        ("64/20", 0xF0E6C8, 0xC8B48C, 0),  # nwell
+        ("65/20", 0x8CC88C, 0x50A050, 0),  # diffusion and taps
+        ("66/20", 0xD62728, 0xD62728, 0),  # poly gates
+        ("68/20", 0x1F77B4, 0x1F77B4, 0),  # met1 stubs and rings
+        ("69/20", 0xFF7F0E, 0xFF7F0E, 0),  # met2 tracks
+        ("70/20", 0x9467BD, 0x9467BD, 5),  # met3 plates and risers
+        ("89/44", 0x505050, 0x505050, 0),  # capm top plates
+    ]),
 }
 
 
