@@ -218,3 +218,11 @@ inverter, the bottom plate against ``late`` and the sense detector all come with
 each other. The row judges the four locked corners only, so these supply crossings are open.
 The sampling bench drives trk from a buf_2 through 50 ohm, a slower edge, and gives 1.929 V
 (schematic) and 1.939 V (drawn) at ff_hot.
+
+A second draw was tried to cut the gate's wiring, which shares the boot capacitor's charge and
+makes the gate drive fall with vin. The cascode moved into the middle row and gate ran down a
+short met3 riser beside the boot_top wells instead of out to the risers, which took the gate's
+wiring from 32.5 fF to 25.7 fF. The boost rose by 10 mV at ff_hot, but the faster gate put
+1.972 V on the stress testbench at ff_hot (row missed) and 1.949 V on the sampling bench, and
+the SFDR at ff_hot was 79.28 dB, no better. The first draw was kept. The cause of the 2.3 dB
+loss of SFDR at ff_hot against the schematic was not found.
