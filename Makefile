@@ -4,12 +4,14 @@ CONFIG := signoff/squall.toml
 CONTROLLER := build/rtl/sq_ctrl.vvp
 LAYOUT := build/layout/sq_cdac.gds
 COMPARATOR_LAYOUT := build/layout/sq_comparator.gds
+DRIVER_CELLS := sq_dacdrv256 sq_dacdrv128 sq_dacdrv64 sq_dacdrv32 sq_dacdrv16 sq_dacdrv8 sq_dacdrv4 sq_dacdrv2
+DRIVERS := $(DRIVER_CELLS:%=spice/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: all sim test signoff crossings offset-corners model-draws sine clean layout png plots gnuplot
 
-all: $(CONTROLLER) spice/sq_cdac.spice layout
+all: $(CONTROLLER) spice/sq_cdac.spice $(DRIVERS) layout
 
 # Compile the controller for ngspice's d_cosim (Icarus)
 $(CONTROLLER): rtl/sq_ctrl.sv
@@ -19,6 +21,10 @@ $(CONTROLLER): rtl/sq_ctrl.sv
 # Type the array netlist from its generator
 spice/sq_cdac.spice: tools/gen_cdac.tcl
 	tclsh tools/gen_cdac.tcl $@
+
+# Type the driver netlists, one a size, from their generator
+$(DRIVERS) &: tools/gen_dacdrv.tcl
+	tclsh tools/gen_dacdrv.tcl spice
 
 # Draw the DAC array and the comparator with Magic; a script error leaves no GDS, which fails the target
 layout:

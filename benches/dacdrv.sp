@@ -56,24 +56,24 @@ xbrn stepin 0 0 dvdd dvdd rn8 sky130_fd_sc_hd__buf_2
 xbhold 0 0 0 dvdd dvdd hold sky130_fd_sc_hd__buf_2
 
 * Drivers, p side to ground and n side to vref
-xdrvp8 bp8 hold gp8 vref vcm avdd 0 sq_dacdrv units=256
-xdrvn8 bn8 rn8 hold vref vcm avdd 0 sq_dacdrv units=256
-xdrvp7 bp7 hold hold vref vcm avdd 0 sq_dacdrv units=128
-xdrvn7 bn7 hold hold vref vcm avdd 0 sq_dacdrv units=128
-xdrvp6 bp6 hold hold vref vcm avdd 0 sq_dacdrv units=64
-xdrvn6 bn6 hold hold vref vcm avdd 0 sq_dacdrv units=64
-xdrvp5 bp5 hold hold vref vcm avdd 0 sq_dacdrv units=32
-xdrvn5 bn5 hold hold vref vcm avdd 0 sq_dacdrv units=32
-xdrvp4 bp4 hold hold vref vcm avdd 0 sq_dacdrv units=16
-xdrvn4 bn4 hold hold vref vcm avdd 0 sq_dacdrv units=16
-xdrvp3 bp3 hold hold vref vcm avdd 0 sq_dacdrv units=8
-xdrvn3 bn3 hold hold vref vcm avdd 0 sq_dacdrv units=8
-xdrvp2 bp2 hold hold vref vcm avdd 0 sq_dacdrv units=4
-xdrvn2 bn2 hold hold vref vcm avdd 0 sq_dacdrv units=4
-xdrvp1 bp1 hold hold vref vcm avdd 0 sq_dacdrv units=2
-xdrvn1 bn1 hold hold vref vcm avdd 0 sq_dacdrv units=2
-xdrvp0 bp0 hold hold vref vcm avdd 0 sq_dacdrv units=1
-xdrvn0 bn0 hold hold vref vcm avdd 0 sq_dacdrv units=1
+xdrvp8 bp8 hold gp8 vref vcm avdd 0 sq_dacdrv256
+xdrvn8 bn8 rn8 hold vref vcm avdd 0 sq_dacdrv256
+xdrvp7 bp7 hold hold vref vcm avdd 0 sq_dacdrv128
+xdrvn7 bn7 hold hold vref vcm avdd 0 sq_dacdrv128
+xdrvp6 bp6 hold hold vref vcm avdd 0 sq_dacdrv64
+xdrvn6 bn6 hold hold vref vcm avdd 0 sq_dacdrv64
+xdrvp5 bp5 hold hold vref vcm avdd 0 sq_dacdrv32
+xdrvn5 bn5 hold hold vref vcm avdd 0 sq_dacdrv32
+xdrvp4 bp4 hold hold vref vcm avdd 0 sq_dacdrv16
+xdrvn4 bn4 hold hold vref vcm avdd 0 sq_dacdrv16
+xdrvp3 bp3 hold hold vref vcm avdd 0 sq_dacdrv8
+xdrvn3 bn3 hold hold vref vcm avdd 0 sq_dacdrv8
+xdrvp2 bp2 hold hold vref vcm avdd 0 sq_dacdrv4
+xdrvn2 bn2 hold hold vref vcm avdd 0 sq_dacdrv4
+xdrvp1 bp1 hold hold vref vcm avdd 0 sq_dacdrv2
+xdrvn1 bn1 hold hold vref vcm avdd 0 sq_dacdrv2
+xdrvp0 bp0 hold hold vref vcm avdd 0 sq_dacdrv2
+xdrvn0 bn0 hold hold vref vcm avdd 0 sq_dacdrv2
 
 .save v(topp) v(topn) v(vref) v(gp8) i(vavdd)
 .save v(xdrvp8.tn) v(xdrvp8.ngate) v(xdrvn8.tn) v(xdrvn8.pgate)

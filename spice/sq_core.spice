@@ -15,26 +15,26 @@ xap topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vcm avss sq_cdac
 xan topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm avss sq_cdac
 
 * bottom-plate drivers, p side
-xdp8 bp8 rp8 gp8 vref vcm avdd avss sq_dacdrv units=256
-xdp7 bp7 rp7 gp7 vref vcm avdd avss sq_dacdrv units=128
-xdp6 bp6 rp6 gp6 vref vcm avdd avss sq_dacdrv units=64
-xdp5 bp5 rp5 gp5 vref vcm avdd avss sq_dacdrv units=32
-xdp4 bp4 rp4 gp4 vref vcm avdd avss sq_dacdrv units=16
-xdp3 bp3 rp3 gp3 vref vcm avdd avss sq_dacdrv units=8
-xdp2 bp2 rp2 gp2 vref vcm avdd avss sq_dacdrv units=4
-xdp1 bp1 rp1 gp1 vref vcm avdd avss sq_dacdrv units=2
-xdp0 bp0 rp0 gp0 vref vcm avdd avss sq_dacdrv units=1
+xdp8 bp8 rp8 gp8 vref vcm avdd avss sq_dacdrv256
+xdp7 bp7 rp7 gp7 vref vcm avdd avss sq_dacdrv128
+xdp6 bp6 rp6 gp6 vref vcm avdd avss sq_dacdrv64
+xdp5 bp5 rp5 gp5 vref vcm avdd avss sq_dacdrv32
+xdp4 bp4 rp4 gp4 vref vcm avdd avss sq_dacdrv16
+xdp3 bp3 rp3 gp3 vref vcm avdd avss sq_dacdrv8
+xdp2 bp2 rp2 gp2 vref vcm avdd avss sq_dacdrv4
+xdp1 bp1 rp1 gp1 vref vcm avdd avss sq_dacdrv2
+xdp0 bp0 rp0 gp0 vref vcm avdd avss sq_dacdrv2
 
 * bottom-plate drivers, n side
-xdn8 bn8 rn8 gn8 vref vcm avdd avss sq_dacdrv units=256
-xdn7 bn7 rn7 gn7 vref vcm avdd avss sq_dacdrv units=128
-xdn6 bn6 rn6 gn6 vref vcm avdd avss sq_dacdrv units=64
-xdn5 bn5 rn5 gn5 vref vcm avdd avss sq_dacdrv units=32
-xdn4 bn4 rn4 gn4 vref vcm avdd avss sq_dacdrv units=16
-xdn3 bn3 rn3 gn3 vref vcm avdd avss sq_dacdrv units=8
-xdn2 bn2 rn2 gn2 vref vcm avdd avss sq_dacdrv units=4
-xdn1 bn1 rn1 gn1 vref vcm avdd avss sq_dacdrv units=2
-xdn0 bn0 rn0 gn0 vref vcm avdd avss sq_dacdrv units=1
+xdn8 bn8 rn8 gn8 vref vcm avdd avss sq_dacdrv256
+xdn7 bn7 rn7 gn7 vref vcm avdd avss sq_dacdrv128
+xdn6 bn6 rn6 gn6 vref vcm avdd avss sq_dacdrv64
+xdn5 bn5 rn5 gn5 vref vcm avdd avss sq_dacdrv32
+xdn4 bn4 rn4 gn4 vref vcm avdd avss sq_dacdrv16
+xdn3 bn3 rn3 gn3 vref vcm avdd avss sq_dacdrv8
+xdn2 bn2 rn2 gn2 vref vcm avdd avss sq_dacdrv4
+xdn1 bn1 rn1 gn1 vref vcm avdd avss sq_dacdrv2
+xdn0 bn0 rn0 gn0 vref vcm avdd avss sq_dacdrv2
 
 * comparator and clock
 xcmp topp topn ck en outp outn avdd avss sq_comparator

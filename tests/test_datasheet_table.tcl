@@ -92,6 +92,18 @@ test table-11c {a model bench names the drawn blocks of its block runs} -body {
     table::source $config model
 } -result {model, block runs on the extracted comparator}
 
+test table-11d {the drawn driver cells are named once, as the drivers} -body {
+    set config [table::read_config [case table_config.toml]]
+    set cells {}
+    foreach name {sq_dacdrv256 sq_dacdrv2 sq_comparator} {
+        lappend cells [dict create name $name layout build/layout/$name.gds]
+    }
+    dict set config cell $cells
+    dict lappend config bench [dict create name drivers_bench command "tclsh benches/none.tcl" \
+        cell {sq_dacdrv256 sq_dacdrv128 sq_dacdrv2 sq_comparator}]
+    table::source $config drivers_bench
+} -result {extracted comparator and drivers}
+
 foreach {number file message} {
     12 table_values_number.csv {*line 3: '23x.1' is not a number}
     13 table_values_fields.csv {*line 3: 4 fields where the header has 5}

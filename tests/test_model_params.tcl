@@ -208,7 +208,11 @@ test model_params-23 {up drives p's vref and n's ground lines, down the other tw
 
 test model_params-24 {the threshold circuit needs the DAC drivers in the netlist} -body {
     model_params::threshold_circuit /header.spice [params_case netlist_no_dacdrv.spice] /kit.spice
-} -returnCodes error -match glob -result {*no sq_dacdrv in*}
+} -returnCodes error -match glob -result {*no sq_dacdrv128 in*}
+
+test model_params-24b {the threshold circuit needs every driver size that the core places} -body {
+    model_params::threshold_circuit /header.spice [params_case netlist_no_dacdrv2.spice] /kit.spice
+} -returnCodes error -match glob -result {*no sq_dacdrv2 in*}
 
 test model_params-25 {the search steps in this corner's LSB and starts down from the mirror} -body {
     set text [model_params::threshold_control {vdd 1.8 dvdd 1.8 vref 1.25 vcm 0.625 temp 27}]

@@ -206,7 +206,9 @@ proc table::deck_places {path cell {seen {}} {top 1}} {
 # Short names of the drawn blocks, in the order that the source text lists them
 namespace eval table {
     variable drawn_names {sq_cdac array sq_comparator comparator sq_bootstrap samplers
-        sq_dacdrv drivers sq_clkbuf {clock buffer}}
+        sq_dacdrv256 drivers sq_dacdrv128 drivers sq_dacdrv64 drivers sq_dacdrv32 drivers
+        sq_dacdrv16 drivers sq_dacdrv8 drivers sq_dacdrv4 drivers sq_dacdrv2 drivers
+        sq_clkbuf {clock buffer}}
 }
 
 # Drawn blocks that a bench simulates, by their short names
@@ -231,7 +233,7 @@ proc table::drawn_simulated {config entry} {
         } else {
             error "bench [dict get $entry name] has neither a deck nor a cell list, so its source is unknown"
         }
-        if {$simulated} {
+        if {$simulated && $name ni $names} {
             lappend names $name
         }
     }

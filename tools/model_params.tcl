@@ -246,12 +246,21 @@ proc model_params::threshold_circuit {header netlist kit_file} {
     variable groups
     variable threshold_clock
     variable threshold_bias
-    if {![regexp -line {^\.subckt sq_dacdrv\s} [read_file $netlist]]} {
-        error "model_params: no sq_dacdrv in $netlist; the bench must list it among its cells"
-    }
     set core [file join $root spice sq_core.spice]
     if {![file readable $core]} {
         error "model_params: cannot read $core"
+    }
+
+    # Check that the bench lists every driver cell that the core places
+    set drivers [lsort -unique [regexp -all -line -inline {sq_dacdrv\w*$} [read_file $core]]]
+    if {$drivers eq ""} {
+        error "model_params: no sq_dacdrv cell placed in $core"
+    }
+    set text [read_file $netlist]
+    foreach driver $drivers {
+        if {![regexp -line "^\\.subckt $driver\\s" $text]} {
+            error "model_params: no $driver in $netlist; the bench must list it among its cells"
+        }
     }
     lassign $threshold_clock fall_start fall_end
 

@@ -1,7 +1,28 @@
 * Netlist stand-in for the threshold circuit's checks
 
-.subckt sq_dacdrv bp r g vref vcm avdd avss units=1
-.ends sq_dacdrv
+.subckt sq_dacdrv256 bp r g vref vcm avdd avss
+.ends sq_dacdrv256
+
+.subckt sq_dacdrv128 bp r g vref vcm avdd avss
+.ends sq_dacdrv128
+
+.subckt sq_dacdrv64 bp r g vref vcm avdd avss
+.ends sq_dacdrv64
+
+.subckt sq_dacdrv32 bp r g vref vcm avdd avss
+.ends sq_dacdrv32
+
+.subckt sq_dacdrv16 bp r g vref vcm avdd avss
+.ends sq_dacdrv16
+
+.subckt sq_dacdrv8 bp r g vref vcm avdd avss
+.ends sq_dacdrv8
+
+.subckt sq_dacdrv4 bp r g vref vcm avdd avss
+.ends sq_dacdrv4
+
+.subckt sq_dacdrv2 bp r g vref vcm avdd avss
+.ends sq_dacdrv2
 
 .subckt sq_comparator inp inn ck en outp outn avdd avss
 .ends sq_comparator
