@@ -6,6 +6,7 @@ LAYOUT := build/layout/sq_cdac.gds
 COMPARATOR_LAYOUT := build/layout/sq_comparator.gds
 DRIVER_CELLS := sq_dacdrv256 sq_dacdrv128 sq_dacdrv64 sq_dacdrv32 sq_dacdrv16 sq_dacdrv8 sq_dacdrv4 sq_dacdrv2
 DRIVERS := $(DRIVER_CELLS:%=spice/%.spice)
+DRIVER_LAYOUT := $(DRIVER_CELLS:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -26,18 +27,22 @@ spice/sq_cdac.spice: tools/gen_cdac.tcl
 $(DRIVERS) &: tools/gen_dacdrv.tcl
 	tclsh tools/gen_dacdrv.tcl spice
 
-# Draw the DAC array and the comparator with Magic; a script error leaves no GDS, which fails the target
+# Draw the DAC array, the comparator and the drivers with Magic; a script error leaves no GDS,
+# which fails the target
 layout:
-	rm -f $(LAYOUT) $(COMPARATOR_LAYOUT)
+	rm -f $(LAYOUT) $(COMPARATOR_LAYOUT) $(DRIVER_LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_cdac.tcl </dev/null
 	test -s $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_comparator.tcl </dev/null
 	test -s $(COMPARATOR_LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_dacdrv.tcl </dev/null
+	for gds in $(DRIVER_LAYOUT); do test -s $$gds || exit 1; done
 
-# Pictures of the drawn array and comparator for the documents
+# Pictures of the drawn array, comparator and MSB driver for the documents
 png: layout
 	$(PYTHON_EXE) layout/layout_png.py sq_cdac $(LAYOUT) doc/sq_cdac.png
 	$(PYTHON_EXE) layout/layout_png.py sq_comparator $(COMPARATOR_LAYOUT) doc/sq_comparator.png
+	$(PYTHON_EXE) layout/layout_png.py sq_dacdrv256 build/layout/sq_dacdrv256.gds doc/sq_dacdrv256.png
 
 # Install gnuplot-nox from Debian when absent, for the plots and their tests
 SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)

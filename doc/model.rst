@@ -76,8 +76,8 @@ seeds the noise, and ``+model_quiet`` sets noise_v and ktc_scale to zero.
      - Corner values and kT/C switch
      - The run's header
 
-The thresholds come from the whole core (spice/sq_core.spice, so the bench must list sq_dacdrv
-among its cells) with its DAC held in one state by kit buffers, en high, trk low and one fall of
+The thresholds come from the whole core (spice/sq_core.spice, so the bench must list every
+driver cell that the core places among its cells) with its DAC held in one state by kit buffers, en high, trk low and one fall of
 the clock. The DAC is held from the operating point, so the term leaves out the settling tail of
 a step. Each top plate hangs on 1 MΩ from a bias source, so it floats for the few nanoseconds of
 a decision. Until a low and a high decision are found, pairs of decisions are placed by the

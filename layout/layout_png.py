@@ -22,6 +22,14 @@ CELLS = {
         ("69/20", 0xFF7F0E, 0xFF7F0E, 0),  # met2 tracks
         ("70/20", 0x9467BD, 0x9467BD, 5),  # met3 verticals
     ]),
+    "sq_dacdrv256": (360, [
+        ("64/20", 0xF0E6C8, 0xC8B48C, 0),  # nwell
+        ("65/20", 0x8CC88C, 0x50A050, 0),  # diffusion and taps
+        ("66/20", 0xD62728, 0xD62728, 0),  # poly gates
+        ("68/20", 0x1F77B4, 0x1F77B4, 0),  # met1 stubs
+        ("69/20", 0xFF7F0E, 0xFF7F0E, 0),  # met2 tracks
+        ("70/20", 0x9467BD, 0x9467BD, 5),  # met3 verticals
+    ]),
 }
 
 

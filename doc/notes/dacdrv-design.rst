@@ -4,11 +4,14 @@ DAC bottom-plate driver
 Design
 ------
 
-``sq_dacdrv`` switches one capacitor group's bottom plate between vref, ground and vcm.
+The DAC driver switches one capacitor group's bottom plate between vref, ground and vcm.
 The vref switch is a pfet_01v8 whose n-well sits at vref, the ground switch is an nfet_01v8,
 and vcm is reached through a transmission gate. Each switch gate has its own inverter driver on
-avdd. You place one instance for each group and side, with ``units`` set to the group's count of
-unit capacitors (256 down to 1), and repeat the instance rather than using ``m``.
+avdd. There is one cell for each size, named after the group it serves (``sq_dacdrv256`` down to
+``sq_dacdrv4``), and ``sq_dacdrv2`` serves groups 2 and 1, whose widths are all equal. You place
+one instance for each group and side, and repeat the instance rather than using ``m``.
+tools/gen_dacdrv.tcl types the cells (``make`` runs it when the generator changes); edit the
+generator, never the netlists.
 
 Break-before-make is done with feedback from the real gate nodes. The vcm gate is requested only
 while ``r``, ``g``, the ground gate and a sensed copy of the vref gate are all low, and the vref
@@ -35,8 +38,8 @@ The logic holds no state, so every input pair gives one defined output after pow
 Sizing
 ------
 
-Widths scale with ``units``/256, so every group has the same RC, and are clamped to the kit's
-0.42 um minimum below about 21 units. All lengths are 0.15 um.
+Widths scale with the group's count of units over 256, so every group has the same RC, and are
+clamped to the kit's 0.42 um minimum below about 21 units. All lengths are 0.15 um.
 
 .. table:: Switch widths on the MSB group
 
