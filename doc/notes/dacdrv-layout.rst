@@ -199,7 +199,9 @@ copy of signoff/squall.toml without the drivers' ``[[cell]]`` entries.
 The drawn drivers switch later and draw more from avdd: their gate nets run on met2 tracks across
 the whole cell to the control verticals, which loads the inner gates (195 fF of wiring in the
 MSB cell, 90 fF in the smallest). The dead times grow to 0.41 and 0.78 ns but stay positive, and
-the settling is unchanged. The stretch row vref_charge now misses at tt as well (20.99 %), from
+the settling is unchanged. A floorplan with the control verticals in a column between the
+switches and the logic was extracted and dropped: it left the MSB cell's wiring at 196.8 fF,
+taking pgate from 32.0 to 24.5 fF but gb from 17.4 to 23.7 fF, and made the cell 4 um wider. The stretch row vref_charge now misses at tt as well (20.99 %), from
 the drivers' parasitic on the bottom plates, about 110 fF a side over the nine groups.
 
 Failures met while drawing
