@@ -6,12 +6,15 @@ LAYOUT := build/layout/sq_cdac.gds
 COMPARATOR_LAYOUT := build/layout/sq_comparator.gds
 CLKBUF_LAYOUT := build/layout/sq_clkbuf.gds
 SAMPLER_LAYOUT := build/layout/sq_bootstrap.gds
+DRIVER_CELLS := sq_dacdrv256 sq_dacdrv128 sq_dacdrv64 sq_dacdrv32 sq_dacdrv16 sq_dacdrv8 sq_dacdrv4 sq_dacdrv2
+DRIVERS := $(DRIVER_CELLS:%=spice/%.spice)
+DRIVER_LAYOUT := $(DRIVER_CELLS:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: all sim test signoff crossings offset-corners model-draws sine clean layout png plots gnuplot
 
-all: $(CONTROLLER) spice/sq_cdac.spice layout
+all: $(CONTROLLER) spice/sq_cdac.spice $(DRIVERS) layout
 
 # Compile the controller for ngspice's d_cosim (Icarus)
 $(CONTROLLER): rtl/sq_ctrl.sv
@@ -22,10 +25,14 @@ $(CONTROLLER): rtl/sq_ctrl.sv
 spice/sq_cdac.spice: tools/gen_cdac.tcl
 	tclsh tools/gen_cdac.tcl $@
 
-# Draw the DAC array, the comparator, the clock buffer and the sampler with Magic; a script
-# error leaves no GDS, which fails the target
+# Type the driver netlists, one a size, from their generator
+$(DRIVERS) &: tools/gen_dacdrv.tcl
+	tclsh tools/gen_dacdrv.tcl spice
+
+# Draw the DAC array, the comparator, the clock buffer, the sampler and the drivers with Magic;
+# a script error leaves no GDS, which fails the target
 layout:
-	rm -f $(LAYOUT) $(COMPARATOR_LAYOUT) $(CLKBUF_LAYOUT) $(SAMPLER_LAYOUT)
+	rm -f $(LAYOUT) $(COMPARATOR_LAYOUT) $(CLKBUF_LAYOUT) $(SAMPLER_LAYOUT) $(DRIVER_LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_cdac.tcl </dev/null
 	test -s $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_comparator.tcl </dev/null
@@ -34,6 +41,8 @@ layout:
 	test -s $(CLKBUF_LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_bootstrap.tcl </dev/null
 	test -s $(SAMPLER_LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_dacdrv.tcl </dev/null
+	for gds in $(DRIVER_LAYOUT); do test -s $$gds || exit 1; done
 
 # Pictures of the drawn blocks for the documents
 png: layout
@@ -41,6 +50,7 @@ png: layout
 	$(PYTHON_EXE) layout/layout_png.py sq_comparator $(COMPARATOR_LAYOUT) doc/sq_comparator.png
 	$(PYTHON_EXE) layout/layout_png.py sq_clkbuf $(CLKBUF_LAYOUT) doc/sq_clkbuf.png
 	$(PYTHON_EXE) layout/layout_png.py sq_bootstrap $(SAMPLER_LAYOUT) doc/sq_bootstrap.png
+	$(PYTHON_EXE) layout/layout_png.py sq_dacdrv256 build/layout/sq_dacdrv256.gds doc/sq_dacdrv256.png
 
 # Install gnuplot-nox from Debian when absent, for the plots and their tests
 SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)

@@ -29,6 +29,7 @@ CELLS = {
                      + DEVICE_LAYERS[:-1]
                      + [("70/20", 0x9467BD, 0x9467BD, 5),  # met3 plates and risers
                         ("89/44", 0x505050, 0x505050, 0)]),  # capm top plates
+    "sq_dacdrv256": (360, DEVICE_LAYERS),
 }
 
 
