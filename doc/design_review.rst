@@ -55,7 +55,7 @@ Findings of the plan's review
        1.9 V.
      - serious
      - ss_hot in the lock; driver switches sized at their own worst crossing; the vref switch's
-       n-well tied to vref (spice/sq_dacdrv.spice).
+       n-well tied to vref (then spice/sq_dacdrv.spice, now the cells of tools/gen_dacdrv.tcl).
      - ``dacdrv`` bench, row dacdrv_residue (≤ 0.25 LSB, ck 43 % high). Schematic array:
        0.0004 LSB tt, 0.0081 ss_cold, 0.0035 ss_hot, 0.00002 ff_hot, and 0.0043 LSB at ss,
        −40 C, 1.9 V. Extracted array (the whole run): 0.0033 tt, 0.146 ss_cold, 0.081 ss_hot,
@@ -786,6 +786,106 @@ array. The first draws failed as below; the figures are ``signoff sim`` and ``si
        printed as previous_pull_lsb.
      - signoff sim, tt: 0.0665 and 0.0667 LSB, mean 0.0666. With the pulse removed in a copy,
        the run stopped with "the latch did not hold the previous decision 0".
+
+The samplers, drivers and clock buffer drawn
+--------------------------------------------
+
+layout/sq_bootstrap.tcl, layout/sq_dacdrv.tcl and layout/sq_clkbuf.tcl draw the remaining
+leaf blocks from the kit's device generators (doc/notes/sampler-layout.rst,
+dacdrv-layout.rst and clkbuf-layout.rst, each with its budget written before drawing). The
+driver, a parameterised subcircuit until now, became one cell a size from
+tools/gen_dacdrv.tcl (sq_dacdrv2 serves groups 2 and 1, whose widths are all the 0.42 µm
+minimum), so that LVS can match each layout. Each block has its own configuration of kind
+analog: signoff/sq_bootstrap.toml (row sampler_gate_stress, at most 1.95 V, benches/
+bootstrap_stress.sp), signoff/sq_dacdrv.toml (row dacdrv_msb_residue, at most 0.25 LSB 25 ns
+after the edge, benches/dacdrv_msb.sp) and signoff/sq_clkbuf.toml (rows clkbuf_duty, at most
+2 %, and clkbuf_edge, at most 0.3 ns, benches/clkbuf.sp; two rows, because one figure would
+hide both limits). squall.toml gives every leaf its layout key. The figures below are
+``signoff run`` of each block's configuration and ``signoff sim`` of squall.toml benches on
+2026-12-25; the whole CI run follows the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - S1
+     - The sampler's first draw put 42.3 fF of wiring on ``sense`` against the divider's
+       19.8 and 13 fF, which would cut the divider from about 0.55 to 0.32 and move ``late``.
+     - serious
+     - The sense detector sits under the divider capacitors and sense runs down the
+       capacitor's tab: 15.7 fF, a ratio near 0.45.
+     - sampler_gate_stress (extracted, schematic in brackets): 1.923 V tt (1.892), 1.767
+       ss_cold (1.773), 1.765 ss_hot (1.762), 1.942 ff_hot (2.068). squall benches with the
+       sampler drawn: sampling stress 1.846 / 1.811 / 1.939 V and SFDR 85.33 / 96.29 /
+       79.44 dB at tt / ss_cold / ff_hot; sampler_ron 65.2 Ω and droop 0.0070 LSB at ss_hot.
+   * - S2
+     - With trk from a buf_4, as the controller's output stage drives it in the macro, the trk
+       edge kicks ``hold`` past the rails: the trk inverter sees 2.013 to 2.068 V on the
+       schematic at 1.9 V and every process, and 1.984 V tt, 2.026 V ss_cold and 2.015 V
+       ss_hot on the drawn sampler at 1.9 V. The sampling bench, whose trk comes through
+       50 Ω, understates it.
+     - serious (at 1.9 V outside the locked corners)
+     - None yet: the hold inverter's edge needs a load or a series device against the kick,
+       in schematic and layout. Met at the four locked corners.
+     - bootstrap_stress with ``--at vdd=1.9``. Open under sampler_stress_1v9.
+   * - S3
+     - Removing the bottom plate's load (xbottom_load), the planted case first chosen, gave at
+       most 1.9488 V at the locked corners and was not caught.
+     - minor (for the check)
+     - The planted case is the link PMOS drawn 4 µm wide at L 0.15 µm (faster gate rise) in a
+       copy of schematic and layout.
+     - Caught at ff_hot, 1.967 V against 1.942 V, a margin of 25 mV.
+   * - S4
+     - SFDR at ff_hot fell from 81.74 dB (schematic sampler) to 79.44 dB with the sampler
+       drawn, under the project's goal of 80 dB (the row is 66 dB).
+     - minor
+     - None: the cause of the 2.3 dB was not found. Shortening the gate net (32.5 to
+       25.7 fF) gave 79.28 dB and raised the stress to 1.972 V, so it was reverted.
+     - sampling bench at ff_hot. See the CI run for the figure with every block drawn.
+   * - D1
+     - The drivers' inner gate nets carry 195 fF of wiring in the MSB cell and 90 fF in the
+       smallest, so the break-before-make gaps grew (0.78 and 0.41 ns against 0.24 and
+       0.17 ns at ss_cold) and the drive energy tripled (0.39 against 0.13 pJ); power at tt
+       rose from 38.6 to 43.7 µW.
+     - minor
+     - None: the gaps only lengthen the vcm-to-vref handover, and settling holds.
+     - dacdrv at ss_cold: residue 0.0470 LSB, τ 3.33 ns (schematic 0.0514, 3.34 ns).
+       dacdrv_msb_residue: 0.00111 tt, 0.0144 ss_cold, 0.00209 ss_hot, 0.00021 ff_hot LSB.
+   * - D2
+     - b7's driver puts 22.3 fF on its bottom plate against a budget of 4 fF (what the array
+       leaves under 8 % at ff_hot, less the 5 fF bus estimate): b7 comes to 8.8 % at ff_hot.
+       About 8.5 fF is the devices' own contacts, so no drawn driver meets 4 fF. b8's driver
+       puts 39.6 fF on b8 against 40 fF.
+     - moderate
+     - Narrow tracks gave 19.1 fF, still over, and took the ground path over its resistance
+       budget, so the wide tracks stay.
+     - Open under budget_b7_driver. The Vref charge at tt rose to 20.99 % (stretch row).
+   * - D3
+     - The first draw's MSB ground path was about 9.5 Ω (4.5 % of the switch's on-resistance,
+       budget 2 %).
+     - moderate
+     - NMOS switches as fingers of at most 1.25 µm with more vias: 4.2 Ω (2.0 %), estimated
+       from the geometry since the extraction is capacitance only.
+     - Hand estimate from the drawn geometry; vref path 3.9 Ω, vcm 7.5 Ω.
+   * - K1
+     - The clock buffer's own wiring on ck is 12.5 fF against its budget of 10 fF, 6.3 fF of it
+       on the PMOS side from the output drain stripes beside their avdd sources.
+     - minor
+     - None: a multi-finger output PMOS sharing its drain stripes would cut it.
+     - clkbuf_duty 0.042 / 0.170 / 0.062 / 0.026 % and clkbuf_edge 0.052 / 0.061 / 0.065 /
+       0.049 ns at tt / ss_cold / ss_hot / ff_hot. Open under budget_ck_wiring.
+   * - K2
+     - The planted case first chosen, the output PMOS at a third of its width, did not fail
+       (0.137 ns, 0.124 %), because ck sees about 50 fF in the macro against the 200 fF the
+       stage was sized for.
+     - minor (for the check)
+     - The planted case is the output PMOS at 1.8 µm (a tenth) in schematic and layout.
+     - Caught by clkbuf_edge at three corners (0.421 ns at ss_cold; 0.273 ns at ff_hot).
 
 Crossings
 ---------
