@@ -886,6 +886,26 @@ hide both limits). squall.toml gives every leaf its layout key. The figures belo
      - minor (for the check)
      - The planted case is the output PMOS at 1.8 µm (a tenth) in schematic and layout.
      - Caught by clkbuf_edge at three corners (0.421 ns at ss_cold; 0.273 ns at ff_hot).
+   * - R1
+     - With every leaf block drawn, the CI run on a clean clone of 28d4f1a missed
+       comparator_memory at ss_hot (0.281 LSB) and ff_hot (0.268 LSB), limit 0.25; tt 0.171,
+       ss_cold 0.184. With only the array and the comparator drawn it gave 0.237 and 0.170.
+     - serious
+     - None yet. At ss_hot, copies of squall.toml gave 0.234 LSB with the drivers as
+       schematics and 0.258 LSB with the sampler and clock buffer as schematics, so the drawn
+       drivers (D1: slower switching through their gate wiring) add most of the rise to a
+       full-run kick that the comparator's cancellation left at 0.237. The earlier three
+       attempts were on the schematic comparator (doc/notes/comparator-memory.rst); none has
+       been made on the drawn core.
+     - comparator_memory, signoff sim at ss_hot. Open under squall:spec:comparator_memory.
+   * - R2
+     - In the same CI run the planted fault bootstrap_bottom_held failed to fail: its patch
+       changed the sampler's schematic, and the benches now simulate the drawn sampler.
+     - serious (for the check)
+     - The patch changes layout/sq_bootstrap.tcl too (the ground device's gate on avdd) and
+       the fault rebuilds the layout.
+     - sampling bench on a patched copy: sfdr 52.4 dB at ss_cold and 54.2 dB at ff_hot
+       (row 66 dB), so the fault fails spec:sfdr; the CI run.
 
 Crossings
 ---------
@@ -984,6 +1004,78 @@ with kick cancellation, 7 min 6 s) fitted gain 1.0147 and placed its inputs at �
 +251.79, −251.79, +252.79 and −252.79 LSB. They gave 255, 767, 256, 768 and 255, every code as
 expected (msb_code_misses 0, row msb_threshold_misses met). With both blocks drawn it gave 0
 misses at gain 1.0156 (2026-12-25).
+
+Crossings with every leaf block drawn
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The same block benches ran again once the samplers, drivers and clock buffer were drawn
+(``signoff sim benches/crossings.toml sampling comparator comparator_memory dacdrv conversion
+end_scale`` at the five crossings, three jobs, 2026-12-25, 37 minutes), so that every leaf
+block was simulated from its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 11 12 16 9 10
+
+   * - Crossing
+     - sampling: stress_v, sfdr_db
+     - comparator: decision_ns, cin_ff
+     - comparator_memory (LSB)
+     - dacdrv: residue_lsb, tau_ns
+     - conversion: code_err_lsb, agreement, vref_charge_err_pct, power_uw
+     - end_scale (LSB)
+     - Result
+   * - ss_cold_hv
+     - 1.961, 89.5
+     - 3.11, 249.9
+     - 0.098
+     - 0.008, 2.77
+     - 0.427, 1, 17.6 %, 49.8
+     - 0
+     - stress missed
+   * - ff_hot_lv
+     - 1.738, 82.0
+     - 2.75, 248.1
+     - 0.275
+     - 0.0001, 1.94
+     - 0.455, 1, 24.9 %, 47.6
+     - 0
+     - memory missed
+   * - ff_cold_hv
+     - 1.944, 85.5
+     - 2.19, 252.1
+     - 0.684
+     - 0.0003, 2.09
+     - 0.427, 1, 23.8 %, 51.0
+     - 0
+     - cin and memory missed
+   * - ss_hot_plow
+     - 1.747, 84.9
+     - 3.93, 244.2
+     - 0.289
+     - 0.006, 2.69
+     - 0.455, 0, 24.8 %, 41.6
+     - 0
+     - memory missed
+   * - ff_hot_phigh
+     - 1.943, 80.2
+     - 2.23, 249.8
+     - 0.242
+     - 0.0006, 2.23
+     - 0.382, 1, 18.4 %, 64.1
+     - 0
+     - met
+
+The model now agrees with the transistors within 1 LSB at every crossing, ss_hot_plow included
+(G10), so crossing_model_agreement was removed from signoff/pending. The misses:
+
+- sampler_stress at ss_cold_hv: 1.961 V against 1.95 V in the sampling bench (1.940 V with the
+  schematic sampler), the trk inverter's kick of S2. Open under sampler_stress_1v9.
+- comparator_cin at ff_cold_hv: 252.1 fF, as before. Open under crossing_comparator_cin.
+- comparator_memory at ff_hot_lv (0.275, full run), ss_hot_plow (0.289, full run) and
+  ff_cold_hv (0.684 LSB, the full run after highs). At ff_cold_hv the sign decision's own
+  threshold sits 0.417 LSB from zero, against 0.04 at the same crossing before the drivers
+  were drawn; that shift was not traced. Open under crossing_comparator_memory.
 
 Offset at the extreme corners
 -----------------------------
