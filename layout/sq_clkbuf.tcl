@@ -2,42 +2,8 @@
 
 set output [file normalize build/layout]
 
-drc off
-units internal
-snap internal
-file mkdir $output
-addpath $output
-
-proc internal {um} {
-    return [expr {round($um * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    lassign [lsort -real [list $x1 $x2]] left right
-    lassign [lsort -real [list $y1 $y2]] bottom top
-    box values [internal $left] [internal $bottom] [internal $right] [internal $top]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc mcon {x y} {
-    square mcon $x $y 0.17
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.37
-    square via2 $x $y 0.28
-}
+source layout/drawing.tcl
+start_drawing $output
 
 # Read back a cell's terminals from its saved file, in um about its origin
 proc terminals {file} {
@@ -257,12 +223,6 @@ dict for {key xs} $reaches {
 }
 
 # Label the ports
-proc port_label {name layer x y index} {
-    box values [internal $x] [internal $y] [internal $x] [internal $y]
-    label $name center $layer
-    port make
-    port $name index $index
-}
 set index 1
 foreach {name channel} {ckin gates ck drains_n avdd drains_p} {
     lassign [dict get $spans $channel $name] from to

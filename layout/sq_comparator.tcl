@@ -5,27 +5,8 @@ if {[info exists env(COMPARATOR_LAYOUT_DIR)]} {
     set output [file normalize $env(COMPARATOR_LAYOUT_DIR)]
 }
 
-drc off
-units internal
-snap internal
-file mkdir $output
-addpath $output
-
-proc internal {um} {
-    return [expr {round($um * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    lassign [lsort -real [list $x1 $x2]] left right
-    lassign [lsort -real [list $y1 $y2]] bottom top
-    box values [internal $left] [internal $bottom] [internal $right] [internal $top]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source layout/drawing.tcl
+start_drawing $output
 
 # Device cells, one a size, drawn by the kit's generator with a guard ring and the gate
 # contact on top only, so that source and drain can leave downwards on metal1
@@ -308,21 +289,6 @@ proc track_of {channel net x} {
     error "no track for $net at $x in $channel"
 }
 
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.37
-    square via2 $x $y 0.28
-}
-
-proc mcon {x y} {
-    square mcon $x $y 0.17
-}
-
 # Collect the points of every track piece
 set pieces [dict create]
 proc reach {channel net x} {
@@ -489,12 +455,6 @@ foreach {channel name} {below_n avss below_n avss.2 below_n avss.3 below_n avss.
 }
 
 # Label the ports on their tracks and verticals
-proc port_label {name layer x y index} {
-    box values [internal $x] [internal $y] [internal $x] [internal $y]
-    label $name center $layer
-    port make
-    port $name index $index
-}
 set index 1
 foreach {name channel track} {inp pair_gap inp.u inn pair_gap inn.u ck below_latch ck en below_latch en outp below_n outp.x outn below_n outn.x} {
     set ty [lindex [dict get $track_y $channel] [lsearch [dict get $channels $channel] $track]]

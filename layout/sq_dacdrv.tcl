@@ -5,38 +5,8 @@ if {[info exists env(DACDRV_LAYOUT_DIR)]} {
     set output [file normalize $env(DACDRV_LAYOUT_DIR)]
 }
 
-drc off
-units internal
-snap internal
-file mkdir $output
-addpath $output
-
-proc internal {um} {
-    return [expr {round($um * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    lassign [lsort -real [list $x1 $x2]] left right
-    lassign [lsort -real [list $y1 $y2]] bottom top
-    box values [internal $left] [internal $bottom] [internal $right] [internal $top]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.37
-    square via2 $x $y 0.28
-}
+source layout/drawing.tcl
+start_drawing $output
 
 # Cells and the groups they serve; units 2 and 1 have equal widths, so one cell serves both
 set cells {sq_dacdrv256 256 sq_dacdrv128 128 sq_dacdrv64 64 sq_dacdrv32 32 sq_dacdrv16 16
