@@ -38,7 +38,7 @@ what is open.
 | spice/sq_comparator.spice | pfet_01v8_lvt StrongARM with a NOR SR latch and kick cancellation on its inputs |
 | spice/sq_clkbuf.spice | Inverter-chain clock buffer |
 | spice/sq_core.spice | Hand-written top level: samplers, arrays, 18 drivers, comparator, clock buffer, decaps, wire loads |
-| layout/ | Magic Tcl, built by `make layout`: sq_cdac.tcl (common-centroid array, dummy ring, tap ring), sq_comparator.tcl (common-centroid input pair and kick-cancel devices, mirrored latch, guard rings), sq_bootstrap.tcl (sampler, cascode in deep n-well), sq_dacdrv.tcl (the eight driver cells), sq_clkbuf.tcl (tapered inverter chain); layout_png.py (KLayout's Python module: the pictures in doc/, `make png`) |
+| layout/ | Magic Tcl, built by `make layout`: drawing.tcl (the drawing helpers the transistor-level scripts share), sq_cdac.tcl (common-centroid array, dummy ring, tap ring), sq_comparator.tcl (common-centroid input pair and kick-cancel devices, mirrored latch, guard rings), sq_bootstrap.tcl (sampler, cascode in deep n-well), sq_dacdrv.tcl (the eight driver cells), sq_clkbuf.tcl (tapered inverter chain); layout_png.py (KLayout's Python module: the pictures in doc/, `make png`) |
 | rtl/sq_ctrl.sv | SAR controller: 13-clock schedule, two-flop reset synchroniser |
 | model/ | sq_adc_model.sv (the real-number model of the analog front end) and sq_adc_tb.sv (its testbench around the controller); doc/model.rst |
 | flow/ | The controller's stock-flow configuration, constraints and the timing script of ctrl_flow |
@@ -52,35 +52,46 @@ what is open.
 doc/datasheet.rst holds every row with its limit, its value at each corner and its source,
 generated from the whole sign-off run (`make plots` writes doc/datasheet_rows.rst and the
 plots). In short, from the `signoff run` of each configuration that .ci/run made on a clean
-clone of commit c3b495a (2026-12-25, SIGNOFF PASS on all three). "Drawn" names the blocks
-simulated from their extracted layouts in the run; every other block was its schematic.
+clone of commit c1ac776 (2026-12-25): SIGNOFF PASS on the five block configurations and
+SIGNOFF OPEN on squall.toml, whose one failed row, comparator_memory, is on signoff/pending.
+"Drawn" names the blocks simulated from their extracted layouts; "every leaf" means the array,
+the comparator, the samplers, the drivers and the clock buffer, with only the kit's buffers
+around the controller as schematics.
 
 | Figure | Limit | Worst over the corners | Source | Drawn in the run |
 |---|---|---|---|---|
-| Conversion code error, 11 DC inputs, after a straight-line fit | ≤ 3 LSB | 0.836 LSB (tt) | transistors | array, comparator |
-| Untrimmed offset, mean ± 3σ of 30 draws at tt | ±6 LSB | −3.35 to +3.07 LSB | transistors | array, comparator |
-| DNL / INL, 20 capacitor-mismatch draws at tt | 0.6 / 1.0 LSB | 0.078 / 0.274 LSB | model | array, comparator (block runs) |
-| SNDR, −0.5 dBFS near-Nyquist sine | ≥ 56 dB | 60.15 dB (ss_hot) | model | array, comparator (block runs) |
-| SFDR of the held sine | ≥ 66 dB | 81.7 dB (ff_hot) | transistors | array, comparator |
-| Power at 1 MS/s, tt | ≤ 300 µW | 38.6 µW | transistors | array, comparator |
-| Agreement of the model with the transistor codes | ≤ 1 LSB | 1 LSB (tt, ss_hot) | model against transistors | array, comparator |
-| Comparator threshold memory (own row) | ≤ 0.25 LSB | 0.237 LSB (ss_hot) | transistors | array, comparator |
-| Comparator input capacitance | ≤ 250 fF | 249.9 fF (ff_hot) | transistors | comparator |
+| Conversion code error, 11 DC inputs, after a straight-line fit | ≤ 3 LSB | 0.491 LSB (tt) | transistors | every leaf |
+| Untrimmed offset, mean ± 3σ of 30 draws at tt | ±6 LSB | −2.84 to +3.24 LSB | transistors | every leaf |
+| DNL / INL, 20 capacitor-mismatch draws at tt | 0.6 / 1.0 LSB | 0.110 / 0.318 LSB | model | every leaf (block runs) |
+| SNDR, −0.5 dBFS near-Nyquist sine | ≥ 56 dB | 60.15 dB (ss_hot) | model | every leaf (block runs) |
+| SFDR of the held sine (project goal 80 dB) | ≥ 66 dB | 79.4 dB (ff_hot) | transistors | every leaf |
+| Power at 1 MS/s, tt | ≤ 300 µW | 47.2 µW | transistors | every leaf |
+| Agreement of the model with the transistor codes | ≤ 1 LSB | 1 LSB (tt, ss_cold, ss_hot) | model against transistors | every leaf |
+| Comparator threshold memory (own row) | ≤ 0.25 LSB | 0.281 LSB (ss_hot), missed | transistors | every leaf |
+| Comparator input capacitance | ≤ 250 fF | 249.9 fF (ff_hot) | transistors | every leaf |
 | Comparator systematic offset (sq_comparator.toml) | ±0.1 LSB | 0.097 LSB (ff_hot) | transistors | comparator |
+| Sampler gate stress (sq_bootstrap.toml) | ≤ 1.95 V | 1.942 V (ff_hot) | transistors | sampler |
+| MSB driver residue 25 ns after its edge (sq_dacdrv.toml) | ≤ 0.25 LSB | 0.014 LSB (ss_cold) | transistors | MSB driver |
+| Clock duty error / edges (sq_clkbuf.toml) | ≤ 2 % / 0.3 ns | 0.17 % / 0.065 ns | transistors | clock buffer, comparator |
 | Bottom-plate parasitic of b8 and b7 (sq_cdac.toml) | ≤ 8 % | 7.61 % (b7, ff_hot) | extraction | array |
 | Controller bench, reset test, routing violations | 0 | 0 | RTL in Icarus, stock flow | none |
 | Controller setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.443 / 0.104 ns | stock flow | routed controller |
 
-The stretch row vref_charge is missed at ff_hot (23.25 % against 20 %) after three recorded
-attempts and stands in signoff/pending with its best figures, together with the misses at
-the crossings outside the corners (comparator memory, the comparator's input capacitance at
-ff, −40 C, 1.9 V, the model's agreement at ss, 85 C, 1.7 V) and the sine bench's miss at tt.
-Runs outside CI (`make crossings`, `make offset-corners`, `make model-draws`, `make sine`) are
-recorded in doc/design_review.rst, misses too. The drawn array (doc/sq_cdac.png, 146.4 ×
-209.3 µm, 512 units, a ring of 96 dummies and a tap ring) and the drawn comparator
-(doc/sq_comparator.png, 0.0049 mm²) are shown below.
+With only the array and the comparator drawn (CI run of c3b495a), every row was met:
+comparator memory 0.237 LSB at ss_hot, SFDR 81.7 dB, power 38.6 µW. Drawing the drivers and
+the sampler raised the comparator memory over its limit at ss_hot and ff_hot; it is open in
+signoff/pending, with the stretch row vref_charge (21.1 % at tt and 25.0 % at ff_hot against
+20 %), the sampler's stress at 1.9 V outside the locked corners, two wiring budgets and the
+misses at the crossings. Runs outside CI (`make crossings`, `make offset-corners`, `make
+model-draws`, `make sine`) are recorded in doc/design_review.rst, misses too.
+
+The drawn blocks: the DAC array (146.4 × 209.3 µm, 512 units, a ring of 96 dummies and a tap
+ring), the comparator (4897 µm²), the sampler (54.9 × 81.3 µm), the MSB driver (1830 µm²) and
+the clock buffer (19.9 × 26.8 µm).
 
 ![Drawn DAC array](doc/sq_cdac.png) ![Drawn comparator](doc/sq_comparator.png)
+![Drawn sampler](doc/sq_bootstrap.png) ![Drawn MSB driver](doc/sq_dacdrv256.png)
+![Drawn clock buffer](doc/sq_clkbuf.png)
 
 ## Commands
 
