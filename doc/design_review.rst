@@ -907,6 +907,22 @@ hide both limits). squall.toml gives every leaf its layout key. The figures belo
      - sampling bench on a patched copy: sfdr 52.4 dB at ss_cold and 54.2 dB at ff_hot
        (row 66 dB), so the fault fails spec:sfdr; the CI run.
 
+The CI run with every leaf block drawn
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The CI run on a clean clone of 28d4f1a failed on R1 and R2. After R2's fix and with R1 listed
+as pending, the CI run on a clean clone of c1ac776 (HOME empty, idle machine, 2026-12-25)
+passed: ``make test`` 210 passed, 0 failed; SIGNOFF PASS on the five block configurations
+and SIGNOFF OPEN on squall.toml, whose one failed row is comparator_memory (0.171 tt, 0.184
+ss_cold, 0.281 ss_hot, 0.268 ff_hot LSB). Every other row was met at every corner: conversion
+0.491 LSB at worst, offset −2.84 to +3.24 LSB, DNL 0.110 and INL 0.318 LSB, SNDR 60.15 dB at
+worst, SFDR 79.44 dB at ff_hot, power 47.2 µW, agreement 1 LSB, sampler_stress 1.939 V,
+comparator_cin 249.9 fF, dacdrv_residue 0.047 LSB. The stretch row vref_charge gave 21.1 %
+tt, 17.8 % ss_cold, 18.3 % ss_hot and 25.0 % ff_hot. The planted faults all failed their
+rows. The run took 30 min 34 s, over the 30 minutes of CI: the blocks' configurations 231 s,
+squall's spec check 1125 s (conversion 388 to 436 s a corner, end_scale 406 to 492 s,
+comparator_memory 308 to 331 s) and its faults 469 s. Open under ci_wall_time.
+
 Crossings
 ---------
 
