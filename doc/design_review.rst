@@ -894,7 +894,7 @@ hide both limits). squall.toml gives every leaf its layout key. The figures belo
      - None yet. At ss_hot, copies of squall.toml gave 0.234 LSB with the drivers as
        schematics and 0.258 LSB with the sampler and clock buffer as schematics, so the drawn
        drivers (D1: slower switching through their gate wiring) add most of the rise to a
-       full-run kick that the comparator's cancellation left at 0.237. The earlier three
+       full-run shift that was 0.237 before; how was not traced. The earlier three
        attempts were on the schematic comparator (doc/notes/comparator-memory.rst); none has
        been made on the drawn core.
      - comparator_memory, signoff sim at ss_hot. Open under squall:spec:comparator_memory.

@@ -184,6 +184,6 @@ With every leaf block drawn, the same bench gives 0.171 LSB at tt, 0.184 at ss_c
 ss_hot and 0.268 at ff_hot (CI run on a clean clone of c1ac776), so the row is missed again at
 the two hot corners. At ss_hot, copies of squall.toml with the drivers as schematics gave
 0.234 LSB and with the sampler and clock buffer as schematics 0.258 LSB. The drawn drivers
-switch later through the wiring on their gate nets (doc/notes/dacdrv-layout.rst), which moves
-the kick against the vref and ground switches' settling. No attempt has been made on the
+switch later through the wiring on their gate nets (doc/notes/dacdrv-layout.rst); how that
+raises the shift was not traced. No attempt has been made on the
 drawn core yet; the row stands in signoff/pending.
