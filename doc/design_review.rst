@@ -921,7 +921,9 @@ comparator_cin 249.9 fF, dacdrv_residue 0.047 LSB. The stretch row vref_charge g
 tt, 17.8 % ss_cold, 18.3 % ss_hot and 25.0 % ff_hot. The planted faults all failed their
 rows. The run took 30 min 34 s, over the 30 minutes of CI: the blocks' configurations 231 s,
 squall's spec check 1125 s (conversion 388 to 436 s a corner, end_scale 406 to 492 s,
-comparator_memory 308 to 331 s) and its faults 469 s. Open under ci_wall_time.
+comparator_memory 308 to 331 s) and its faults 469 s. The CI run on a clean clone of eb6ec3a
+(the drawing helpers shared, the same cells) gave the same figures and verdicts in 28 min 53 s
+(spec check 1017 s, faults 466 s). Open under ci_wall_time, since the margin is under a minute.
 
 Crossings
 ---------

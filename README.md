@@ -52,7 +52,7 @@ what is open.
 doc/datasheet.rst holds every row with its limit, its value at each corner and its source,
 generated from the whole sign-off run (`make plots` writes doc/datasheet_rows.rst and the
 plots). In short, from the `signoff run` of each configuration that .ci/run made on a clean
-clone of commit c1ac776 (2026-12-25): SIGNOFF PASS on the five block configurations and
+clone of commit c1ac776 (2026-12-25; eb6ec3a gave the same): SIGNOFF PASS on the five block configurations and
 SIGNOFF OPEN on squall.toml, whose one failed row, comparator_memory, is on signoff/pending.
 "Drawn" names the blocks simulated from their extracted layouts; "every leaf" means the array,
 the comparator, the samplers, the drivers and the clock buffer, with only the kit's buffers
