@@ -26,36 +26,6 @@ set kinds {
     ncap   nfet_01v8     4   3
 }
 
-# Read back a cell's terminals from its saved file, in um about its origin
-proc terminals {file} {
-    set section ""
-    set shapes [dict create]
-    set channel [open $file]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> section]} { continue }
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $section [list $x1 $y1 $x2 $y2]
-        }
-        if {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict set shapes ring [list $x1 $y1 $x2 $y2]
-        }
-    }
-    close $channel
-    set contacts [expr {[dict exists $shapes pdiffc] ? [dict get $shapes pdiffc] : [dict get $shapes ndiffc]}]
-    foreach shape $contacts {
-        lassign $shape x1 y1 x2 y2
-        if {$x1 < 0} { set stripe $shape }
-    }
-    lassign $stripe x1 y1 x2 y2
-    lassign [lindex [dict get $shapes polycont] 0] p1 q1 p2 q2
-    lassign [dict get $shapes ring] r1 s1 r2 s2
-    return [dict create \
-        stripe [expr {-($x1 + $x2) / 400.0}] \
-        bottom [expr {$y1 / 200.0}] top [expr {$y2 / 200.0}] \
-        gate [expr {($q1 + $q2) / 400.0}] \
-        half_width [expr {$r2 / 200.0}] ring_bottom [expr {$s1 / 200.0}] ring_top [expr {$s2 / 200.0}]]
-}
-
 # Contact only the middle half of the input devices' source, drain and gate, which takes about
 # a quarter of the contact metal's coupling off each input gate
 set short_contacts {pair kick}
@@ -81,7 +51,7 @@ foreach {kind type w l} $kinds {
     }
     sky130::sky130_fd_pr__${type}_draw $parameters
     save [file join $output $cell]
-    dict set geometry $kind [terminals [file join $output $cell.mag]]
+    dict set geometry $kind [stripe_terminals [file join $output $cell.mag]]
     dict set geometry $kind type [string index $type 0]
 }
 puts "sq_comparator: [dict size $geometry] device cells drawn"

@@ -63,19 +63,7 @@ proc fingers {name kind width} {
 
 # Read back a device cell's terminals from its saved file, in um about its origin
 proc terminals {file} {
-    set section ""
-    set shapes [dict create]
-    set channel [open $file]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> section]} { continue }
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $section [list $x1 $y1 $x2 $y2]
-        }
-        if {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict set shapes ring [list $x1 $y1 $x2 $y2]
-        }
-    }
-    close $channel
+    set shapes [read_shapes $file]
     set contacts [expr {[dict exists $shapes pdiffc] ? [dict get $shapes pdiffc] : [dict get $shapes ndiffc]}]
     set stripes {}
     foreach shape [lsort -real -index 0 $contacts] {
