@@ -67,7 +67,8 @@ Pins
      - Asynchronous reset, active low. Conversions start by themselves after it is released.
    * - dout[9:0]
      - output
-     - Conversion result in offset binary, 512 at zero input, held for one conversion.
+     - Conversion result in offset binary, held for one conversion. Zero input lies on the
+       transition from 511 to 512.
    * - dvalid
      - output
      - High for one clock each time a new result appears on dout.
@@ -78,8 +79,11 @@ Operation
 Output coding
 ^^^^^^^^^^^^^
 
-The code rises with vinp − vinn. Zero input gives 512, and the ends of the range give 0 and
-1023. The top-plate parasitic scales the DAC's steps by 1 / (1 + α), so the code changes by
+The code rises with vinp − vinn. Zero input lies on the transition from 511 to 512, so it can
+give either code: the first decision is the sign of the held input, and the offset and noise
+decide which side a zero input falls on. Between the ends, code k ideally spans k − 512 to
+k − 511 LSB of input, so the input at its middle is k − 511.5 LSB. The ends of the range give
+0 and 1023. The top-plate parasitic scales the DAC's steps by 1 / (1 + α), so the code changes by
 1 + α codes for every LSB of input. With every block extracted, α was 1.46 % (ss_cold) to
 1.91 % (ff_hot) over the four corners (conversion bench, the fitted gain
 less one, in the sign-off run that the rows table below comes from). Take this gain out with the offset if you need absolute accuracy.

@@ -429,6 +429,12 @@ Findings of this project's runs
        than 0.12 LSB give the threshold at their mean (doc/notes/model-threshold-search.rst).
      - signoff sim of the model bench, 20 draws at tt: every draw ran, 26 to 36 s each; the
        whole run: 20 draws, 26.5 to 38.9 s each.
+   * - P21
+     - The datasheet said zero input gives 512; the first decision is its sign, so zero lies on
+       the 511/512 transition.
+     - minor (document)
+     - Datasheet's output coding and dout row corrected.
+     - extremes bench: zero inputs give 511 or 512 (F1).
 
 Model, controller and planted faults
 ------------------------------------
