@@ -1216,3 +1216,13 @@ its eleven inputs), model 26.5 to 38.9 s a draw against the 30 s budget (over it
 draws, since the threshold search took 14 to 32 decisions), offset 11.2 to 12.9 s a draw,
 comparator_memory 117 to 123 s, extremes 113 to 118 s, ctrl_flow 72 s, ctrl_bench 1.4 s and
 ctrl_reset 0.2 s. Its planted faults took 321 s.
+
+The three CI runs of 629e1a5 (every leaf block drawn, eight jobs, 2026-12-26) failed on
+time-outs alone, on a machine that ran the benches about 2.5 times slower than the day before:
+conversion had not finished after 10 minutes at one, four and four corners, end_scale at two,
+four and four, and comparator_memory after 8 minutes at none, two and four. In the second,
+extremes took 275 to 317 s a corner and model 77 to 108 s a run, and the runs took 40 min 24 s,
+45 min 54 s and 47 min 9 s. Alone, conversion took 16 min 12 s at ss_cold with the same figures
+as on 2026-12-25. The time-outs are now 30 minutes for conversion and end_scale and 20 for
+comparator_memory and extremes (doc/notes/conversion-bench-time.rst, "Time-outs"); the budgets
+above are missed on such a machine, and ci_wall_time stays open.
