@@ -1224,5 +1224,9 @@ four and four, and comparator_memory after 8 minutes at none, two and four. In t
 extremes took 275 to 317 s a corner and model 77 to 108 s a run, and the runs took 40 min 24 s,
 45 min 54 s and 47 min 9 s. Alone, conversion took 16 min 12 s at ss_cold with the same figures
 as on 2026-12-25. The time-outs are now 30 minutes for conversion and end_scale and 20 for
-comparator_memory and extremes (doc/notes/conversion-bench-time.rst, "Time-outs"); the budgets
-above are missed on such a machine, and ci_wall_time stays open.
+comparator_memory and extremes (doc/notes/conversion-bench-time.rst, "Time-outs"). With them,
+the CI run on a clean clone of 48cdf11 (eight jobs, 2026-12-26) passed in 56 min 50 s: the
+build, the tests and the blocks' configurations took about 5 minutes, squall's spec check 2429 s
+(conversion 1078 to 1130 s a corner, end_scale 843 to 871 s, comparator_memory 640 to 702 s,
+extremes 433 to 470 s) and its faults 669 s, and every figure equalled the day before's. The
+budgets above are missed on such a machine, and ci_wall_time stays open.

@@ -201,5 +201,8 @@ KLU has not been run on the whole bench, and it moves the code at zero input (ab
 Fix. The time-outs in signoff/squall.toml are set from those times, not from the budget:
 conversion and end_scale 30 minutes, the longest run that signoff allows, comparator_memory and
 extremes 20. The circuit, the decks and ngspice's settings are unchanged, so the figures are
-those of the day before. The budget of 8 minutes a corner is missed on such a machine, and the
-whole CI run takes longer than its 30 minutes (signoff/pending, ci_wall_time).
+those of the day before. The CI run on a clean clone of 48cdf11, which made this change, passed
+in 56 min 50 s (2026-12-26, eight jobs) with the figures of the day before: conversion took
+1078 to 1130 s a corner, end_scale 843 to 871 s, comparator_memory 640 to 702 s and extremes
+433 to 470 s. The budget of 8 minutes a corner is missed on such a machine, and the whole CI
+run takes longer than its 30 minutes (signoff/pending, ci_wall_time).
