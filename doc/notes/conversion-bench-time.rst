@@ -187,22 +187,23 @@ Cause. Three CI runs of commit 629e1a5 on 2026-12-26 (clean clones, eight jobs) 
 row missed, on time-outs alone: conversion had not finished after its 10 minutes at one, four
 and four corners, end_scale after its 10 minutes at two, four and four, and comparator_memory
 after its 8 minutes at none, two and four. Their circuits, decks and drawn cells were those of
-commit eb6ec3a, whose CI run had passed the day before with conversion at 388 to 436 s a
-corner. On the idle machine (with one short run beside it for two minutes),
-``signoff sim signoff/squall.toml conversion --corner tt`` was still running when signoff
-stopped it at 10 minutes, and alone at ss_cold, with the time-out raised, it took 16 min 12 s and gave the figures of the day before (code_err_lsb 0.455,
-model_diff_lsb 1, vref_charge_err_pct 17.81). The machine ran the bench about 2.5 times slower
-than on 2026-12-25, and not at a steady speed: the bench's first 2.5 us at tt, on one thread,
-took 175 s of analysis beside four other runs and 208 s alone a few minutes later. In the same
-batch of five, the same piece with ``.options klu`` took 131 s against 175 and 204 s with
-Sparse (28,960 iterations against 29,188), now that the extracted blocks have added equations;
-KLU has not been run on the whole bench, and it moves the code at zero input (above).
+commit eb6ec3a, whose CI run had passed the day before with conversion at 388 to 436 s a corner.
+On the idle machine (with one short run beside it for two minutes), ``signoff sim
+signoff/squall.toml conversion --corner tt`` was still running when signoff stopped it at 10
+minutes, and alone at ss_cold, with the time-out raised, it took 16 min 12 s and gave the
+figures of the day before (code_err_lsb 0.455, model_diff_lsb 1, vref_charge_err_pct 17.81). The
+machine ran the bench about 2.5 times slower than on 2026-12-25, and not at a steady speed: the
+bench's first 2.5 us at tt, on one thread, took 175 s of analysis beside four other runs and 208
+s alone a few minutes later. In the same batch of five, the same piece with ``.options klu``
+took 131 s against 175 and 204 s with Sparse (28,960 iterations against 29,188), now that the
+extracted blocks have added equations; KLU has not been run on the whole bench, and it moves the
+code at zero input (above).
 
 Fix. The time-outs in signoff/squall.toml are set from those times, not from the budget:
 conversion and end_scale 30 minutes, the longest run that signoff allows, comparator_memory and
-extremes 20. The circuit, the decks and ngspice's settings are unchanged, so the figures are
-those of the day before. The CI run on a clean clone of 48cdf11, which made this change, passed
-in 56 min 50 s (2026-12-26, eight jobs) with the figures of the day before: conversion took
-1078 to 1130 s a corner, end_scale 843 to 871 s, comparator_memory 640 to 702 s and extremes
-433 to 470 s. The budget of 8 minutes a corner is missed on such a machine, and the whole CI
-run takes longer than its 30 minutes (signoff/pending, ci_wall_time).
+extremes 20. The circuit, the decks and ngspice's settings are unchanged. The CI run on a clean
+clone of 48cdf11, which made this change, passed in 56 min 50 s (2026-12-26, eight jobs) with
+the figures of the day before: conversion took 1078 to 1130 s a corner, end_scale 843 to 871 s,
+comparator_memory 640 to 702 s and extremes 433 to 470 s. The budget of 8 minutes a corner is
+missed on such a machine, and the whole CI run takes longer than its 30 minutes
+(signoff/pending, ci_wall_time).
